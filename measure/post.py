@@ -15,6 +15,9 @@ READ_DELAY = 40e-9
 GAIN_READ_DELAY = 440e-9
 GAIN_WARMUP = 600e-9
 CM_LIMIT_MV = 20.0
+SWING = 0.6
+LEVEL_TOL = 5e-3
+FLAT_DEG = 3.0
 
 
 def _run_dir():
@@ -174,6 +177,46 @@ def ota(folder, vdd):
     return lines, {"gain_min_db": min(gains), "cm_error_mv": cm_error}
 
 
+def gain(folder, vdd):
+    """Least open-loop gain of ota_core alone over the differential output levels.
+
+    gain.txt has one row for each level that the bench servo held: the
+    level, the operating point (outp, outn, vocm) and the small-signal
+    ratio (outp - outn) / (sump - sumn) from .ac at a low frequency, as
+    real and imaginary parts. The ratio must be inverting and flat
+    (within FLAT_DEG of 180 degrees), each level held within LEVEL_TOL,
+    and the output common mode within CM_LIMIT_MV of vocm.
+    """
+    levels, v = _record(folder, "gain.txt", ["outp", "outn", "vocm", "gain_re", "gain_im"])
+    if not (np.min(levels) <= -SWING + 1e-9 and np.max(levels) >= SWING - 1e-9
+            and np.any(np.abs(levels) < 1e-9)):
+        raise ValueError(f"levels {np.min(levels):.3f} to {np.max(levels):.3f} V do not span "
+                         f"-{SWING:g}, 0 and +{SWING:g} V")
+    vocm = v["vocm"]
+    if np.any(np.abs(vocm - vdd / 2) > 0.05 * vdd):
+        raise ValueError(f"vocm {np.min(vocm):.3f} to {np.max(vocm):.3f} V is not near vdd/2")
+    out = v["outp"] - v["outn"]
+    cm = (v["outp"] + v["outn"]) / 2 - vocm
+    ratio = v["gain_re"] + 1j * v["gain_im"]
+    lines = []
+    gains = []
+    for level, held, common, g in zip(levels, out, cm, ratio):
+        if abs(held - level) > LEVEL_TOL:
+            raise ValueError(f"output held at {held * 1e3:.1f} mV for the {level:+.2f} V level")
+        if g == 0:
+            raise ValueError(f"no small-signal gain at the {level:+.2f} V level")
+        lag = 180.0 - abs(float(np.degrees(np.angle(g))))
+        if lag > FLAT_DEG:
+            raise ValueError(f"gain at the {level:+.2f} V level is {lag:.1f} deg from inverting; "
+                             "read below the output pole")
+        gains.append(float(20 * np.log10(abs(g))))
+        lines.append(f"gain at {level:+.1f} V: {gains[-1]:.2f} dB, "
+                     f"common mode {common * 1e3:+.2f} mV off vocm")
+    cm_error = float(np.max(np.abs(cm)) * 1e3)
+    _cm_check(cm_error)
+    return lines, {"gain_min_db": min(gains), "cm_error_mv": cm_error}
+
+
 def sfdr(folder, vdd):
     """SFDR of the last 64 held samples, 40 ns after each hold edge."""
     value = sfdr_from_file(folder / "sfdr.txt", vdd / 2, READ_DELAY, 64, single_scale=True, header=True)
@@ -225,7 +268,7 @@ def loop(folder, vdd):
 
 
 BENCHES = {"function": function, "settle": settle, "offset": offset, "startup": startup,
-           "cmfb": cmfb, "ota": ota, "sfdr": sfdr, "loop": loop}
+           "cmfb": cmfb, "ota": ota, "gain": gain, "sfdr": sfdr, "loop": loop}
 
 
 def main(argv=None):

@@ -410,6 +410,83 @@ def test_ota_failures(tmp_path, capsys, monkeypatch):
     assert_fails("ota", tmp_path, capsys, monkeypatch, "header")
 
 
+# gain, ota_core open loop
+
+GAIN_LEVELS = [-0.6, -0.4, -0.2, 0.0, 0.2, 0.4, 0.6]
+
+
+def gain_record(folder, gains_db, cm_errors=None, levels=GAIN_LEVELS, held=None, phase_deg=180.0,
+                vocm=0.9):
+    """One row a level as the bench writes it; the ratio is inverting unless phase_deg says not."""
+    n = len(levels)
+    cm = np.zeros(n) if cm_errors is None else np.asarray(cm_errors)
+    out = np.asarray(levels if held is None else held) + 2e-4
+    ratio = 10 ** (np.asarray(gains_db) / 20) * np.exp(1j * np.radians(phase_deg))
+    vectors = {"outp": vocm + cm + out / 2, "outn": vocm + cm - out / 2, "vocm": np.full(n, vocm),
+               "gain_re": ratio.real, "gain_im": ratio.imag}
+    return wrdata(folder / "gain.txt", "level", levels, vectors)
+
+
+@pytest.mark.parametrize("gains,least", [((64.0, 67, 68, 69, 68, 67, 66.5), 64.0),
+                                         ((66.5, 67, 68, 69, 68, 67, 64.0), 64.0),
+                                         ((68.0, 67, 68, 58.5, 68, 67, 66.5), 58.5)])
+def test_gain_least_level(tmp_path, capsys, monkeypatch, gains, least):
+    gain_record(tmp_path, gains, cm_errors=(0, 3e-3, 0, 0, -4e-3, 0, 0), phase_deg=179.0)
+    rc, figures, captured = run("gain", tmp_path, capsys, monkeypatch)
+    assert rc == 0, captured.err
+    assert figures["gain_min_db"] == pytest.approx(least, abs=1e-3)
+    assert figures["cm_error_mv"] == pytest.approx(4.0, abs=1e-3)
+    assert "gain at -0.6 V: " + f"{gains[0]:.2f} dB" in captured.out
+    assert "gain at +0.6 V: " + f"{gains[-1]:.2f} dB" in captured.out
+    assert "common mode -4.00 mV off vocm" in captured.out
+
+
+def test_gain_failures(tmp_path, capsys, monkeypatch):
+    gains = (64, 67, 68, 69, 68, 67, 66)
+    assert_fails("gain", tmp_path, capsys, monkeypatch, "cannot read")
+
+    gain_record(tmp_path, gains, cm_errors=(0, 0, 0, 0, 0, 0.021, 0))
+    assert_fails("gain", tmp_path, capsys, monkeypatch, "more than 20 mV")
+    gain_record(tmp_path, gains, cm_errors=(-0.021, 0, 0, 0, 0, 0, 0))
+    assert_fails("gain", tmp_path, capsys, monkeypatch, "more than 20 mV")
+
+    # the servo left one level 10 mV short
+    held = list(GAIN_LEVELS)
+    held[1] = -0.39
+    gain_record(tmp_path, gains, held=held)
+    assert_fails("gain", tmp_path, capsys, monkeypatch, "for the -0.40 V level")
+
+    # a run that stopped with its recorded vectors at zero
+    gain_record(tmp_path, gains, vocm=0.0)
+    assert_fails("gain", tmp_path, capsys, monkeypatch, "not near vdd/2")
+
+    gain_record(tmp_path, gains, phase_deg=0.0)
+    assert_fails("gain", tmp_path, capsys, monkeypatch, "from inverting")
+    gain_record(tmp_path, gains, phase_deg=170.0)
+    assert_fails("gain", tmp_path, capsys, monkeypatch, "from inverting")
+
+    gain_record(tmp_path, gains[:5], levels=GAIN_LEVELS[:5])
+    assert_fails("gain", tmp_path, capsys, monkeypatch, "do not span")
+    gain_record(tmp_path, gains[:6], levels=[-0.6, -0.4, -0.2, 0.2, 0.4, 0.6])
+    assert_fails("gain", tmp_path, capsys, monkeypatch, "do not span")
+
+    path = gain_record(tmp_path, gains)
+    path.write_text(path.read_text().replace("vocm gain_re", "gain_re vocm", 1))
+    assert_fails("gain", tmp_path, capsys, monkeypatch, "header")
+
+    path = gain_record(tmp_path, gains)
+    lines = path.read_text().splitlines()
+    lines[3] = lines[3].rsplit(" ", 1)[0]
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails("gain", tmp_path, capsys, monkeypatch, "gain.txt:4")
+
+    path = gain_record(tmp_path, gains)
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace(" ", " 0.2.3 ", 1).rsplit(" ", 1)[0]
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails("gain", tmp_path, capsys, monkeypatch, "gain.txt:6: not a number")
+
+
 # sfdr
 
 def sfdr_record(folder, spurs, edges=68, warmup=4):
