@@ -38,7 +38,12 @@ The figures below come from the schematic (no layout is drawn yet), from one `si
 | startup, iref on time / 500 ns late (ns) | at most 1000 | 190 / 690 | 290 / 790 | 290 / 790 | 190 / 690 |
 | model_sfdr, model_sndr (stretch) | | not built | | | |
 
-Each bench was also run once at its worst corner with reltol 1e-6 and vntol 1e-8 (`signoff sim` on a copy of the configuration), and each figure stayed within 0.1 dB or 0.5 % of the one above (SFDR at ss_hot 91.2 dB, function at ss_hot 0.0376 %, settle_40ns at ss_hot 0.0098 %).
+Each bench was also run once at its worst corner with reltol 1e-6 and vntol 1e-8 (`signoff sim` on a copy of the configuration), and at that corner each figure stayed within 0.1 dB or 0.5 % of the one above (function at ss_hot 0.0376 %, settle_40ns at ss_hot 0.0098 %). The sfdr bench was then run at every corner with reltol 1e-6 and vntol 1e-7, once outside CI, with `signoff sim` on the schematic. Its figure stays within 0.1 dB only at ss_hot, its worst corner. At the other corners the figure at reltol 1e-5 reads low by the amounts below, and the row holds at either tolerance.
+
+| sfdr at reltol 1e-6 (dB) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| figure | 103.3 | 91.2 | 99.1 | 109.4 |
+| rise over reltol 1e-5 | 0.5 | 0.1 | 0.3 | 1.7 |
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis: it adds the .noise of the hold configuration, integrated from 1 kHz to 10 GHz, to the track-phase noise of the charge on the sampling capacitors referred to the output. The rows that are not met or not built yet are listed in `signoff/pending`.
 
