@@ -1,4 +1,4 @@
-sampler offset, zero input, two holds from .ic
+sampler offset, zero input, four holds from .ic
 
 .include ../circuits/sampler.spice
 
@@ -21,10 +21,12 @@ rinn inns inn 50
 
 .ic v(xdut.sump)={vdd/6} v(xdut.sumn)={vdd/6} v(xdut.xcore.vcmfb)=0.66 v(outp)={vdd/2} v(outn)={vdd/2}
 
+* the second hold still carries the start-up transient at ss 0 C; the post reads
+* the fourth and requires the third to agree with it
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn)
-tran 0.1n 200n
+tran 0.1n 400n
 set wr_singlescale
 set wr_vecnames
 wrdata offset.txt v(clk) v(outp) v(outn)

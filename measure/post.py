@@ -15,6 +15,10 @@ READ_DELAY = 40e-9
 GAIN_READ_DELAY = 440e-9
 GAIN_WARMUP = 600e-9
 CM_LIMIT_MV = 20.0
+OFFSET_HOLDS = 4
+# a settled hold moves by under 4 uV at ss 1.62 V 0 C, an unsettled one by mV;
+# 0.05 mV is a sixtieth of the 3 mV limit
+OFFSET_SETTLED_MV = 0.05
 SWING = 0.6
 LEVEL_TOL = 5e-3
 FLAT_DEG = 3.0
@@ -85,13 +89,23 @@ def settle(folder, vdd):
 
 
 def offset(folder, vdd):
-    """Differential output with zero input 40 ns into the second of two holds."""
+    """Differential output with zero input 40 ns into the last of OFFSET_HOLDS holds.
+
+    The bench starts from .ic, so the early holds carry the start-up
+    transient. The last two holds must agree within OFFSET_SETTLED_MV.
+    """
     t, v = _record(folder, "offset.txt", ["clk", "outp", "outn"])
     edges = hold_edges(t, v["clk"], vdd / 2)
-    if edges.size != 2:
-        raise ValueError(f"{edges.size} hold edges, expected 2")
-    held = held_samples(t, v["outp"] - v["outn"], edges, READ_DELAY)
-    return [f"held {h * 1e3:.3f} mV" for h in held], {"offset_mv": float(held[-1] * 1e3)}
+    if edges.size != OFFSET_HOLDS:
+        raise ValueError(f"{edges.size} hold edges, expected {OFFSET_HOLDS}")
+    held = held_samples(t, v["outp"] - v["outn"], edges, READ_DELAY) * 1e3
+    moved = abs(held[-1] - held[-2])
+    if moved > OFFSET_SETTLED_MV:
+        raise ValueError(f"last two holds differ by {moved:.4f} mV, more than "
+                         f"{OFFSET_SETTLED_MV:g} mV; not settled (held "
+                         f"{', '.join(f'{h:.4f}' for h in held)} mV)")
+    lines = [f"held {h:.4f} mV" for h in held] + [f"last two holds differ by {moved:.4f} mV"]
+    return lines, {"offset_mv": float(held[-1])}
 
 
 def startup(folder, vdd):

@@ -230,23 +230,64 @@ def test_settle_failures(tmp_path, capsys, monkeypatch):
 
 # offset
 
-@pytest.mark.parametrize("held,mv", [((1.5e-3, -0.8e-3), -0.8), ((-0.8e-3, 1.5e-3), 1.5)])
-def test_offset_second_hold(tmp_path, capsys, monkeypatch, held, mv):
-    t = np.arange(0, 200e-9 + STEP / 2, STEP)
-    sampler_file(tmp_path / "offset.txt", t, periodic_holds(50e-9, 2, 200e-9), list(held))
+def offset_record(folder, held, stop=400e-9):
+    t = np.arange(0, stop + STEP / 2, STEP)
+    holds = [h for h in periodic_holds(50e-9, len(held), stop) if h[0] + RAMP < stop]
+    return sampler_file(folder / "offset.txt", t, holds, list(held))
+
+
+# the early holds are far off, as after the start from .ic, so that reading them would show
+@pytest.mark.parametrize("held,mv", [((12e-3, -3.7e-3, 1.50e-3, 1.47e-3), 1.47),
+                                     ((-12e-3, 3.7e-3, -0.80e-3, -0.82e-3), -0.82)])
+def test_offset_last_hold(tmp_path, capsys, monkeypatch, held, mv):
+    offset_record(tmp_path, held)
     rc, figures, captured = run("offset", tmp_path, capsys, monkeypatch)
     assert rc == 0, captured.err
     assert figures == {"offset_mv": pytest.approx(mv, abs=1e-4)}
+    assert captured.out.count("held") == 4
+
+
+# third hold 0.045 mV from the fourth on either side, within the 0.05 mV bound
+@pytest.mark.parametrize("third", [1.545e-3, 1.455e-3])
+def test_offset_settled_within_bound(tmp_path, capsys, monkeypatch, third):
+    offset_record(tmp_path, (12e-3, -3.7e-3, third, 1.5e-3))
+    rc, figures, captured = run("offset", tmp_path, capsys, monkeypatch)
+    assert rc == 0, captured.err
+    assert figures == {"offset_mv": pytest.approx(1.5, abs=1e-4)}
+
+
+# 0.055 mV on either side, and a flipped sign
+@pytest.mark.parametrize("third", [1.555e-3, 1.445e-3, -1.5e-3])
+def test_offset_unsettled(tmp_path, capsys, monkeypatch, third):
+    offset_record(tmp_path, (12e-3, -3.7e-3, third, 1.5e-3))
+    assert_fails("offset", tmp_path, capsys, monkeypatch, "not settled")
 
 
 def test_offset_failures(tmp_path, capsys, monkeypatch):
     assert_fails("offset", tmp_path, capsys, monkeypatch, "cannot read")
-    t = np.arange(0, 300e-9 + STEP / 2, STEP)
-    sampler_file(tmp_path / "offset.txt", t, periodic_holds(50e-9, 3, 300e-9), [1e-3] * 3)
+
+    offset_record(tmp_path, [1e-3] * 5, stop=500e-9)
+    assert_fails("offset", tmp_path, capsys, monkeypatch, "5 hold edges")
+    offset_record(tmp_path, [1e-3] * 3, stop=300e-9)
     assert_fails("offset", tmp_path, capsys, monkeypatch, "3 hold edges")
-    t = np.arange(0, 100e-9 + STEP / 2, STEP)
-    sampler_file(tmp_path / "offset.txt", t, periodic_holds(50e-9, 1, 100e-9), [1e-3])
-    assert_fails("offset", tmp_path, capsys, monkeypatch, "1 hold edges")
+
+    # record ends before the read of the last hold
+    offset_record(tmp_path, [1e-3] * 4, stop=380e-9)
+    assert_fails("offset", tmp_path, capsys, monkeypatch, "outside the record")
+
+    path = offset_record(tmp_path, [1e-3] * 4)
+    lines = path.read_text().splitlines()
+    lines[3000] = lines[3000].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails("offset", tmp_path, capsys, monkeypatch, "offset.txt:3001")
+
+    lines[3000] = lines[3001].rsplit(" ", 1)[0] + " nan"
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails("offset", tmp_path, capsys, monkeypatch, "non-finite")
+
+    # outn not written
+    path.write_text("\n".join(" ".join(line.split()[:3]) for line in lines) + "\n")
+    assert_fails("offset", tmp_path, capsys, monkeypatch, "columns")
 
 
 # startup

@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-The sign-off corners pair slow process with high resistance and capacitance and fast process with low. Three further crossings of the specification's ranges were run once outside CI, on the schematic, with `signoff sim` on a copy of `signoff/sampler.toml` that adds these corners. Every row held except the offset at ss_cold_rclow.
+The sign-off corners pair slow process with high resistance and capacitance and fast process with low. Three further crossings of the specification's ranges were run once outside CI, on the schematic, with `signoff sim` on a copy of `signoff/sampler.toml` that adds these corners. Every row held.
 
 | crossing | process | vdd | temp | res, cap |
 |---|---|---|---|---|
@@ -17,8 +17,8 @@ The sign-off corners pair slow process with high resistance and capacitance and 
 | noise at 100 C (uV) | at most 250 | 242.9 | | |
 | ota_gain (dB) | at least 60 | 63.1 | | |
 | startup, iref on time / 500 ns late (ns) | at most 1000 | 290 / 790 | 290 / 790 | 190 / 690 |
-| offset (sigma of 30 samples, mV) | at most 3 | 2.19 | 5.08 (missed) | 2.09 |
+| offset (sigma of 30 samples, mV) | at most 3 | 2.19 | 2.25 | 2.08 |
 
 The noise and gain benches were run at ff_hot_low only, because fast process with low capacitance and the low supply is their worst crossing. At ff_hot_low the gain bench first failed its own check, with the output common mode 35 mV from vocm in the first measured hold, because two warm-up cycles left the CMFB short of its final state. The bench now has six warm-up cycles and reads 10 mV there.
 
-The start-up and offset benches were run at all three crossings, the offset with the same 30 fixed-seed mismatch samples as the sign-off run. The offset row is missed at ss_cold_rclow, and the offset bench misses at the sign-off corner ss_cold too, with a sigma of 5.03 mV, although the row is judged at tt only. The miss comes from the bench, not from the mismatch. The bench starts from initial conditions and reads the second hold, and at slow process and 0 C that hold still carries the start-up transient. A copy of the bench with eight holds, run once at ss_cold_rclow, gives a sigma of 2.25 mV from the third hold on, and no sample moves by more than 0.01 mV between the third and the eighth hold. Neither the bench nor the circuit has been changed, so the row stands missed at ss_cold_rclow.
+The start-up and offset benches were run at all three crossings, the offset with the same 30 fixed-seed mismatch samples as the sign-off run. The offset bench starts from initial conditions, in which the boost capacitors of the bootstrapped switches are nearly empty, so its first holds carry the start-up transient. It now runs four holds and reads the fourth, and its post fails a sample whose third and fourth holds differ by more than 0.05 mV; the largest such difference at the crossings is 0.004 mV, at ss_cold_rclow. When the bench read the second of two holds, the offset row missed at ss_cold_rclow with 5.08 mV, and the bench missed at the sign-off corner ss_cold too, although the row is judged at tt only. The design note Offset bench warm-up gives the cause and the figures at the sign-off corners.
