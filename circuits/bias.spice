@@ -46,11 +46,5 @@ xcdm vocm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdi vcm_in vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdn vbn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-cwire_vbp vbp vss 20f
-cwire_vbpc vbpc vss 20f
-cwire_vbnc vbnc vss 20f
-cwire_vbn vbn vss 20f
-cwire_iref iref vss 10f
-cwire_vbtail vbtail vss 10f
 
 .ends bias

@@ -31,13 +31,5 @@ xmgn fn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=100 l=1.2 ad=29 as=29 pd=200.58 
 xclp outp vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcln outn vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
-cwire_tail tail vss 10f
-cwire_fp fp vss 10f
-cwire_fn fn vss 10f
-cwire_sp sp vss 5f
-cwire_sn sn vss 5f
-cwire_outp outp vss 15f
-cwire_outn outn vss 15f
-cwire_vcmfb vcmfb vss 5f
 
 .ends ota
