@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan, and the plan was fixed before the first circuit. A second reading of the plan later found two faults in the benches. The table keeps every finding with the test or run that covers it now.
+The plan was reviewed before design work by readers who had only the specification and the plan, and the plan was fixed before the first circuit. A second reading of the plan later found two faults in the benches, and a review of its layout section found two more (14 and 15). The table keeps every finding with the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - 8
      - Thirty offset samples, the model's records and the faults take about 115 CPU-minutes on schematics.
      - moderate
-     - Offset samples are two holds from .ic each. The CI duration is recorded at each landing.
+     - Offset samples are four holds from .ic each, read at the fourth once the third and fourth agree. The CI duration is recorded at each landing.
      - CI duration
    * - 9
      - A time constant of 4.5 ns needs beta GBW of 35 MHz, not 40 MHz.
@@ -77,3 +77,13 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - The gain at each swing end is taken from a level pair 0.1 V apart centred on -0.6 V and on +0.6 V, and mid-swing from a pair centred on zero.
      - bench ota
+   * - 14
+     - The pair's n-well also held the tail device ``xmt``, whose bulk is vdd. Magic takes a pfet's bulk from its well, so the match fails, and drawn anyway its p+ source at vdd sits in a well at ``tail``, forward biased by 0.46 V at tt.
+     - serious
+     - The ``tail`` well holds the pair and its dummies alone; ``xmt`` is drawn in the vdd well beside ``xmtd``.
+     - lvs of ``ota_core`` in ``signoff/ota_core.toml`` and ``signoff/sampler.toml``
+   * - 15
+     - The CI time counted no extracted fingers. About 150 of them, four transistor records at reltol 1e-6 and the model's block runs bring CI to 4,700 to 5,800 CPU-seconds.
+     - moderate
+     - Fingers up to 19.2 um wide keep the extracted core at 251 devices. The CI duration is recorded at each landing.
+     - CI duration

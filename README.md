@@ -21,31 +21,41 @@ The bench clock is high in track and low in hold. Its falling edge is the hold e
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet), from one `signoff run signoff/sampler.toml` of this tree at reltol 1e-5, with the corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C, res and cap high), ss_cold (1.62 V, 0 C, res and cap high) and ff_cold (1.98 V, 0 C, res and cap low). The noise row runs at 100 C at every corner, so ss_hot and ss_cold give the same figure. The offset is the sigma of 30 fixed-seed mismatch samples at tt.
+`ota_core` (the OTA, its bias and the CMFB) is drawn and extracted; the other blocks are simulated from their schematics with estimated wire loads. The figures marked "extracted ota_core" come from one `signoff run signoff/sampler.toml` of this tree at reltol 1e-5, with Magic's netlist of the drawn core and its wiring capacitance (fingers merged, `doc/notes/extracted_sim_time.md`). Beside each, in brackets, is the figure of the schematic sampler from the last sign-off run before the core was drawn. The corners are the specification's: tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C, res and cap high), ss_cold (1.62 V, 0 C, res and cap high) and ff_cold (1.98 V, 0 C, res and cap low). The noise row runs at 100 C at every corner, so ss_hot and ss_cold give the same figure. The offset is the sigma of 30 fixed-seed mismatch samples at tt.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| function_tt, function (held error, % of full scale) | at most 1 | 0.028 | 0.038 | 0.029 | 0.028 |
-| settle_40ns (error 40 ns after the hold edge, %) | at most 0.1 | 0.0013 | 0.0098 | 0.0036 | 0.0004 |
-| settle_30ns, stretch (%) | at most 0.1 | 0.029 | 0.134 (missed) | 0.069 | 0.009 |
-| sfdr (64 samples, 1.1 Vppd, 4.84 MHz, dB) | at least 60 | 102.8 | 91.1 | 98.8 | 107.7 |
-| noise at 100 C (uV rms) | at most 250 | 230 | 221 | 221 | 241 |
-| ota_gain (least over the swing, dB) | at least 60 | 67.7 | 63.6 | 66.9 | 68.3 |
-| hold_pm (deg) | at least 60 | 84.3 | 85.6 | 86.0 | 83.4 |
-| cm_overshoot (%) | at most 10 | 1.08 | 1.32 | 1.98 | 1.08 |
-| offset (sigma of 30 samples, mV) | at most 3 | 2.16 | | | |
-| power (mW) | at most 2.5 | 0.97 | | | |
-| startup, iref on time / 500 ns late (ns) | at most 1000 | 190 / 690 | 290 / 790 | 290 / 790 | 190 / 690 |
+| function_tt, function (held error, % of full scale) | at most 1 | 0.123 (0.028) | 0.125 (0.038) | 0.114 (0.029) | 0.137 (0.028) |
+| settle_40ns (error 40 ns after the hold edge, %) | at most 0.1 | 0.0022 (0.0013) | 0.0159 (0.0098) | 0.0062 (0.0036) | 0.0008 (0.0004) |
+| settle_30ns, stretch (%) | at most 0.1 | 0.046 (0.029) | 0.192, missed (0.134, missed) | 0.107, missed (0.069) | 0.015 (0.009) |
+| sfdr (64 samples, 1.1 Vppd, 4.84 MHz, dB) | at least 60 | 101.0 (102.8) | 88.8 (91.1) | 97.0 (98.8) | 105.9 (107.7) |
+| noise at 100 C (uV rms) | at most 250 | 228 (230) | 220 (221) | 220 (221) | 238 (241) |
+| ota_gain (least over the swing, dB) | at least 60 | 67.5 (67.7) | 63.3 (63.6) | 66.8 (66.9) | 67.8 (68.3) |
+| hold_pm (deg) | at least 60 | 82.9 (84.3) | 84.1 (85.6) | 84.6 (86.0) | 81.9 (83.4) |
+| cm_overshoot (%) | at most 10 | 0 (1.08) | 0 (1.32) | 0.30 (1.98) | 0.004 (1.08) |
+| offset (sigma of 30 samples, mV) | at most 3 | 1.53 (2.16) | | | |
+| power (mW) | at most 2.5 | 0.97 (0.97) | | | |
+| startup, iref on time / 500 ns late (ns) | at most 1000 | 290 / 790 (190 / 690) | 290 / 790 (290 / 790) | 290 / 790 (290 / 790) | 290 / 690 (190 / 690) |
 | model_sfdr, model_sndr (stretch) | | not built | | | |
 
-Each bench was also run once at its worst corner with reltol 1e-6 and vntol 1e-8 (`signoff sim` on a copy of the configuration), and at that corner each figure stayed within 0.1 dB or 0.5 % of the one above (function at ss_hot 0.0376 %, settle_40ns at ss_hot 0.0098 %). The sfdr bench was then run at every corner with reltol 1e-6 and vntol 1e-7, once outside CI, with `signoff sim` on the schematic. Its figure stays within 0.1 dB only at ss_hot, its worst corner. At the other corners the figure at reltol 1e-5 reads low by the amounts below, and the row holds at either tolerance.
+The extracted core adds 2,655 fF of wiring capacitance (pex figure of `signoff run signoff/ota_core.toml`), of which about 23 fF sit on each summing node and 170 fF on each output (summed from Magic's netlist). The held error rises because 1.7 fF between each summing node and its own output stands beside the sampling capacitor in hold (`doc/notes/summing_node_coupling.md`). The SFDR falls by 1.8 to 2.3 dB at every corner, and the cmfb bench's common-mode kick now settles without overshoot at tt and ss_hot. The schematic's offset figure of 2.16 mV read the second of two holds; the bench now reads the fourth (`doc/notes/offset_warmup.md`), and the extracted figure is a different draw of 30 samples on a netlist with different device order.
 
-| sfdr at reltol 1e-6 (dB) | tt | ss_hot | ss_cold | ff_cold |
+`signoff run signoff/ota_core.toml` holds the core alone on its extracted layout, with Magic's per-finger netlist. It passes the kit's KLayout deck and Magic's full rules, the netgen match and the extraction, catches the planted pair fault in lvs, and reads the open-loop gain least over the swing as 67.5 dB at tt, 63.7 at ss_hot, 67.0 at ss_cold and 67.6 at ff_cold (limit 60 dB).
+
+Each bench was also run once at its worst corner with reltol 1e-6 and vntol 1e-8 (`signoff sim` on a copy of the configuration, schematic), and at that corner each figure stayed within 0.1 dB or 0.5 % of the schematic figure above (function at ss_hot 0.0376 %, settle_40ns at ss_hot 0.0098 %). The sfdr bench was then run at every corner with reltol 1e-6 and vntol 1e-7, once outside CI, with `signoff sim` on the schematic. Its figure stays within 0.1 dB only at ss_hot, its worst corner. At the other corners the figure at reltol 1e-5 reads low by the amounts below, and the row holds at either tolerance.
+
+| sfdr at reltol 1e-6, schematic (dB) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | figure | 103.3 | 91.2 | 99.1 | 109.4 |
 | rise over reltol 1e-5 | 0.5 | 0.1 | 0.3 | 1.7 |
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis: it adds the .noise of the hold configuration, integrated from 1 kHz to 10 GHz, to the track-phase noise of the charge on the sampling capacitors referred to the output. The rows that are not met or not built yet are listed in `signoff/pending`.
+
+## Layout
+
+`layout/ota_core.py` draws `ota_core` with gdstk (`make layout`): 36,750 um^2 (lvs figure of `signoff run signoff/ota_core.toml`). The rows of fingers stand in one column, mirrored about the input pair's axis, with the capacitors of each side beside it. `doc/layout.md` gives the floorplan and the matching groups, and `make plots` renders the picture.
+
+<img src="doc/ota_core_layout.png" width="200" alt="ota_core layout">
 
 ## Ports
 
@@ -68,7 +78,9 @@ The cell `ota_core` also brings out its bias lines (`vbtail vbp vbpc vbnc vbn vc
 | `circuits/ota.spice` | folded-cascode OTA with PMOS input pair, folding sinks split into a fixed half and a CMFB half |
 | `circuits/bias.spice` | wide-swing cascode current mirrors from `iref`, and `vocm` (vdd/2) and `vcm_in` (vdd/6) from a poly-resistor string |
 | `circuits/cmfb.spice` | switched-capacitor CMFB with low-threshold switches |
-| `circuits/ota_core.spice` | `ota`, `bias` and `cmfb`, the cell to be laid out |
+| `circuits/ota_core.spice` | `ota`, `bias` and `cmfb`, the drawn cell |
+| `layout/ota_core.py` | the layout of `ota_core`, drawn shape by shape from the kit's layers and rules |
+| `layout/merge_fingers.py` | Magic's netlist of the core with each device's fingers merged, which the sampler benches simulate |
 | `circuits/clock_gen.spice` | input buffer, NOR non-overlap generator and phase drivers |
 | `circuits/sampler.spice` | top level |
 
@@ -85,4 +97,4 @@ make sim     # the function bench at the typical corner: held levels and the wor
 make test    # pytest on the measurement code, in a venv under build/
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` is the CI job (tests, `signoff run` on each configuration in `signoff/`, and the pending list).
+`make layout` writes the core's GDS, `make extract` the merged netlist of it that the sampler benches simulate, and `make plots` the layout picture. `make signoff` runs the whole sign-off, and `.ci/run` is the CI job (tests, layout and extraction, `signoff run` on each configuration in `signoff/`, and the pending list).
