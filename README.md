@@ -38,7 +38,7 @@ The bench clock is high in track and low in hold. Its falling edge is the hold e
 | startup, iref on time / 500 ns late (ns) | at most 1000 | 290 / 790 (190 / 690) | 290 / 790 (290 / 790) | 290 / 790 (290 / 790) | 290 / 690 (190 / 690) |
 | model_sfdr, model_sndr (stretch) | | not built | | | |
 
-The extracted core adds 2,655 fF of wiring capacitance (pex figure of `signoff run signoff/ota_core.toml`), of which about 23 fF sit on each summing node and 170 fF on each output (summed from Magic's netlist). The held error rises because 1.7 fF between each summing node and its own output stands beside the sampling capacitor in hold (`doc/notes/summing_node_coupling.md`). The SFDR falls by 1.8 to 2.3 dB at every corner, and the cmfb bench's common-mode kick now settles without overshoot at tt and ss_hot. The schematic's offset figure of 2.16 mV read the second of two holds; the bench now reads the fourth (`doc/notes/offset_warmup.md`), and the extracted figure is a different draw of 30 samples on a netlist with different device order.
+The extracted core adds 2,655 fF of wiring capacitance (pex figure of `signoff run signoff/ota_core.toml`), of which about 23 fF sit on each summing node and 170 fF on each output (summed from Magic's netlist). The held error rises because 1.7 fF between each summing node and its own output stands beside the sampling capacitor in hold (`doc/notes/summing_node_coupling.md`). The SFDR falls by 1.8 to 2.3 dB at every corner, and the cmfb bench's common-mode kick now settles without overshoot at tt and ss_hot. The schematic's offset figure of 2.16 mV read the second of two holds; the bench now reads the fourth (`doc/notes/offset_warmup.md`), and the extracted core's netlist lists its devices in another order, so its 30 samples are other draws of the same mismatch; at one standard error, 30 samples estimate sigma within about 13 %.
 
 `signoff run signoff/ota_core.toml` holds the core alone on its extracted layout, with Magic's per-finger netlist. It passes the kit's KLayout deck and Magic's full rules, the netgen match and the extraction, catches the planted pair fault in lvs, and reads the open-loop gain least over the swing as 67.5 dB at tt, 63.7 at ss_hot, 67.0 at ss_cold and 67.6 at ff_cold (limit 60 dB).
 

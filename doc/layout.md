@@ -25,6 +25,19 @@ The rows are stacked in one column, from top to bottom. The OTA rows are mirror 
 
 The output, sense and refresh capacitors of the `p` side stand left of the column and those of the `n` side right, at the same heights, from the pair upwards. The decoupling capacitors of `vocm` and `vbn` are above them on the left, and the decoupling of `vcm_in` and the resistor string on the right.
 
+## Symmetry
+
+Each `p`/`n` pair of nets has its trunks, its port lines and its capacitor lines drawn as mirror images. Within a row where `p` and `n` fingers alternate, their met2 buses lie one pitch apart, so the stripes of one side are 0.8 um longer than their mirrors. Summed from Magic's netlist, the wiring capacitance of each pair agrees within 1.5 fF, except `bp`/`bn` within 3.7 fF:
+
+| pair | p (fF) | n (fF) |
+|---|---|---|
+| `sump`, `sumn` | 23.4 | 23.4 |
+| `fp`, `fn` | 96.4 | 95.4 |
+| `sp`, `sn` | 92.9 | 93.0 |
+| `outp`, `outn` | 172.6 | 174.1 |
+| `ap`, `an` | 82.7 | 84.0 |
+| `bp`, `bn` | 89.9 | 93.6 |
+
 ## Matching
 
 | group | arrangement |
