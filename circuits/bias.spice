@@ -46,5 +46,4 @@ xcdm vocm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdi vcm_in vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdn vbn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-
 .ends bias

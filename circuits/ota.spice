@@ -31,5 +31,4 @@ xmgn fn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=100 l=1.2 ad=29 as=29 pd=200.58 
 xclp outp vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcln outn vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
-
 .ends ota

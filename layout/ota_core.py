@@ -75,11 +75,9 @@ def column(x, y0, y1, pitch, size=CT, margin=0.0):
 
 
 def label(net, layer, x, y, w=0.4, h=0.4):
-    box_l = LAYER[layer]
     cell.add(gdstk.rectangle((q(x - w / 2), q(y - h / 2)), (q(x + w / 2), q(y + h / 2)),
                              layer=PIN[layer][0], datatype=PIN[layer][1]))
     cell.add(gdstk.Label(net, (q(x), q(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
-    del box_l
 
 
 class Island:
@@ -142,7 +140,7 @@ class Row:
         sd_imp = "psdm" if self.kind == "p" else "nsdm"
         total = sum(i.width() for i in self.islands) + ISLAND_GAP * (len(self.islands) - 1)
         x = -total / 2
-        straps = []
+        straps, gate_x = [], []
         for isl in self.islands:
             cols, gates = isl.fingers()
             w, l = isl.w, isl.l
@@ -154,6 +152,7 @@ class Row:
                 box("lvtn", x - 0.18, db - 0.18, x + isl.width() + 0.18, dt + 0.18)
             cx = [x + SD / 2 + i * p for i in range(len(cols))]
             fx = [x + SD + l / 2 + i * p for i in range(len(gates))]
+            gate_x += [f for f, g in zip(fx, gates) if g]
             lic = column(0, db, dt, CT_PITCH, margin=0.085)
             li_y0 = lic[0][1] - CT / 2 - 0.08
             li_y1 = lic[-1][1] + CT / 2 + 0.08
@@ -203,13 +202,12 @@ class Row:
         for g, a, b in merged:
             box("m1", a - 0.145, gc - 0.145, b + 0.145, gc + 0.145)
             xs = (a + b) / 2
-            xs = min((f for f in self.finger_x(dt) if a - 1e-6 <= f <= b + 1e-6), key=lambda f: abs(f - xs))
+            xs = min((f for f in gate_x if a - 1e-6 <= f <= b + 1e-6), key=lambda f: abs(f - xs))
             box("m1", xs - M1W / 2, gc, xs + M1W / 2, self.top[g] + 0.16)
             via1(xs, self.top[g])
             self.reach[("top", g)].append(xs)
         if self.kind == "p":
             box("nwell", xi0 - TAP_W - 0.18, y0 - 0.18, xi1 + TAP_W + 0.18, y0 + self.height + 0.18)
-        self.dt = dt
         return y0 + self.height
 
     def draw_buses(self):
@@ -217,17 +215,6 @@ class Row:
         for (side, n), xs in self.reach.items():
             yb = (self.bus if side == "bot" else self.top)[n]
             box("m2", min(xs) - 0.3, yb - BUS_H / 2, max(xs) + 0.3, yb + BUS_H / 2)
-
-    def finger_x(self, dt):
-        total = sum(i.width() for i in self.islands) + ISLAND_GAP * (len(self.islands) - 1)
-        x = -total / 2
-        out = []
-        for isl in self.islands:
-            _, gates = isl.fingers()
-            p = isl.l + SD
-            out += [x + SD + isl.l / 2 + i * p for i, g in enumerate(gates) if g]
-            x += isl.width() + ISLAND_GAP
-        return out
 
     def draw_ring(self, xi0, yi0, xi1, yi1):
         ring(self.kind, xi0, yi0, xi1, yi1)
@@ -278,7 +265,7 @@ def trunk(net, x, rows):
             TRUNKS.setdefault((net, x), []).append(y)
 
 
-def draw_trunks(ports, top):
+def draw_trunks(ports):
     for (net, x), ys in TRUNKS.items():
         if len(ys) < 2 and net not in ports:
             raise SystemExit(f"trunk {net} at {x} joins nothing")
@@ -286,7 +273,6 @@ def draw_trunks(ports, top):
 
 
 TRUNKS = {}
-PORTS = {}
 
 
 class M4:
@@ -334,9 +320,8 @@ def land(net, x, y):
     TRUNKS.setdefault((net, x), []).append(y)
 
 
-def res_string(x0, y0, nets, pitch=2.0, body=24.0):
-    """res_high_po bars, w 0.5, side by side between dummies; nets[i] is the head pair of bar i"""
-    n = len(nets)
+def res_string(x0, y0, n, pitch=2.0, body=24.0):
+    """n res_high_po bars, w 0.5, side by side; returns their x, head heights and ring box"""
     xs = [x0 + 2.5 + i * pitch for i in range(n)]
     yb0, yb1 = y0 + 4.0, y0 + 4.0 + body
     heads = []
@@ -365,58 +350,52 @@ def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota_core.gds"
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     W = 47.0
-    L1 = lambda src, units, w, l, d=True: Island(src, units, w, l, d)
-    # cmfb switches, one unit of two fingers each
-    cn = Row("cmfb_n", "n", "vss", [
-        L1("outp", [("ph2", "bp")], 1.5, 0.35, False), L1("vcmfb", [("ph2", "ap")], 1.5, 0.35, False),
-        L1("vocm", [("ph1", "bp")], 0.5, 0.35, False), L1("vbn", [("ph1", "ap")], 0.5, 0.35, False),
-        L1("vbn", [("ph1", "an")], 0.5, 0.35, False), L1("vocm", [("ph1", "bn")], 0.5, 0.35, False),
-        L1("vcmfb", [("ph2", "an")], 1.5, 0.35, False), L1("outn", [("ph2", "bn")], 1.5, 0.35, False),
-    ], W, lvt=True)
-    cp = Row("cmfb_p", "p", "vdd", [
-        L1("outp", [("ph2_b", "bp")], 3.0, 0.35, False), L1("vcmfb", [("ph2_b", "ap")], 3.0, 0.35, False),
-        L1("vocm", [("ph1_b", "bp")], 1.0, 0.35, False), L1("vbn", [("ph1_b", "ap")], 1.0, 0.35, False),
-        L1("vbn", [("ph1_b", "an")], 1.0, 0.35, False), L1("vocm", [("ph1_b", "bn")], 1.0, 0.35, False),
-        L1("vcmfb", [("ph2_b", "an")], 3.0, 0.35, False), L1("outn", [("ph2_b", "bn")], 3.0, 0.35, False),
-    ], W, lvt=True)
+    def cmfb_row(name, kind, ring, ph1, ph2, w1, w2):
+        """the eight switches of one type, one unit of two fingers each, p side left"""
+        sw = [("outp", ph2, "bp", w2), ("vcmfb", ph2, "ap", w2), ("vocm", ph1, "bp", w1), ("vbn", ph1, "ap", w1),
+              ("vbn", ph1, "an", w1), ("vocm", ph1, "bn", w1), ("vcmfb", ph2, "an", w2), ("outn", ph2, "bn", w2)]
+        return Row(name, kind, ring, [Island(src, [(g, d)], w, 0.35, False) for src, g, d, w in sw], W, lvt=True)
+
+    cn = cmfb_row("cmfb_n", "n", "vss", "ph1", "ph2", 0.5, 1.5)
+    cp = cmfb_row("cmfb_p", "p", "vdd", "ph1_b", "ph2_b", 1.0, 3.0)
     # bias
     nb1 = Row("bias_n1", "n", "vss", [
-        L1("vss", [("iref", "iref"), ("iref", "vbp"), ("iref", "vbpc"), ("iref", "vbtail")], 4.0, 1.2),
-        L1("vss", [("vbn", "xn")], 9.6, 1.2),
+        Island("vss", [("iref", "iref"), ("iref", "vbp"), ("iref", "vbpc"), ("iref", "vbtail")], 4.0, 1.2),
+        Island("vss", [("vbn", "xn")], 9.6, 1.2),
     ], W)
     nb2 = Row("bias_n2", "n", "vss", [
-        L1("xn", [("vbnc", "vbn")], 6.4, 1.0), L1("vss", [("vbnc", "vbnc")], 0.7, 1.0),
+        Island("xn", [("vbnc", "vbn")], 6.4, 1.0), Island("vss", [("vbnc", "vbnc")], 0.7, 1.0),
     ], W)
     bp1 = Row("bias_p1", "p", "vdd", [
-        L1("vdd", [("vbp", "yp")] * 2 + [("vbp", "yv")] * 2 + [("vbp", "yq")] * 2, 11.0, 1.0),
+        Island("vdd", [("vbp", "yp")] * 2 + [("vbp", "yv")] * 2 + [("vbp", "yq")] * 2, 11.0, 1.0),
     ], W)
     bp2 = Row("bias_p2", "p", "vdd", [
-        L1("yp", [("vbpc", "vbp")], 15.0, 0.5, False), L1("yv", [("vbpc", "vbn")], 15.0, 0.5, False),
-        L1("yq", [("vbpc", "vbnc")], 15.0, 0.5, False), L1("vdd", [("vbpc", "vbpc")], 1.0, 0.5, False),
+        Island("yp", [("vbpc", "vbp")], 15.0, 0.5, False), Island("yv", [("vbpc", "vbn")], 15.0, 0.5, False),
+        Island("yq", [("vbpc", "vbnc")], 15.0, 0.5, False), Island("vdd", [("vbpc", "vbpc")], 1.0, 0.5, False),
     ], W)
     # ota
     src = Row("sources", "p", "vdd", [
-        L1("vdd", [("vbp", "sp"), ("vbp", "sn")] * 8, 16.5, 1.0),
+        Island("vdd", [("vbp", "sp"), ("vbp", "sn")] * 8, 16.5, 1.0),
     ], W)
     cas = lambda a, b: Row("cascodes", "p", "vdd", [
-        L1(a[0], [("vbpc", a[1])] * 3, 15.0, 0.5), L1(b[0], [("vbpc", b[1])] * 3, 15.0, 0.5),
+        Island(a[0], [("vbpc", a[1])] * 3, 15.0, 0.5), Island(b[0], [("vbpc", b[1])] * 3, 15.0, 0.5),
     ], W)
     cas1, cas2 = cas(("sp", "outp"), ("sn", "outn")), cas(("sn", "outn"), ("sp", "outp"))
     tail = Row("tail", "p", "vdd", [
-        L1("vdd", [("vbtail", "tail")] * 3, 12.5, 0.5), L1("vdd", [("vbtail", "vbtail")], 7.5, 0.5),
-        L1("vdd", [("vbtail", "tail")] * 3, 12.5, 0.5),
+        Island("vdd", [("vbtail", "tail")] * 3, 12.5, 0.5), Island("vdd", [("vbtail", "vbtail")], 7.5, 0.5),
+        Island("vdd", [("vbtail", "tail")] * 3, 12.5, 0.5),
     ], W)
     pair1 = Row("pair", "p", "tail", [
-        L1("tail", [("sump", "fp")] * 2 + [("sumn", "fn")] * 2, 17.5, 0.5)], 17.0)
+        Island("tail", [("sump", "fp")] * 2 + [("sumn", "fn")] * 2, 17.5, 0.5)], 17.0)
     pair2 = Row("pair", "p", "tail", [
-        L1("tail", [("sumn", "fn")] * 2 + [("sump", "fp")] * 2, 17.5, 0.5)], 17.0)
+        Island("tail", [("sumn", "fn")] * 2 + [("sump", "fp")] * 2, 17.5, 0.5)], 17.0)
     nc = lambda a, b: Row("ncascodes", "n", "vss", [
-        L1(a[0], [("vbnc", a[1])], 19.2, 1.0), L1(b[0], [("vbnc", b[1])], 19.2, 1.0),
+        Island(a[0], [("vbnc", a[1])], 19.2, 1.0), Island(b[0], [("vbnc", b[1])], 19.2, 1.0),
     ], W)
     nc1, nc2 = nc(("fp", "outp"), ("fn", "outn")), nc(("fn", "outn"), ("fp", "outp"))
     gp, gn, fp, fn = ("vcmfb", "fp"), ("vcmfb", "fn"), ("vbn", "fp"), ("vbn", "fn")
-    sk1 = Row("sinks", "n", "vss", [L1("vss", [gp, fn, fp, gn, gp, fn, fp, gn], 12.5, 1.2)], W)
-    sk2 = Row("sinks", "n", "vss", [L1("vss", [gn, fp, fn, gp, gn, fp, fn, gp], 12.5, 1.2)], W)
+    sk1 = Row("sinks", "n", "vss", [Island("vss", [gp, fn, fp, gn, gp, fn, fp, gn], 12.5, 1.2)], W)
+    sk2 = Row("sinks", "n", "vss", [Island("vss", [gn, fp, fn, gp, gn, fp, fn, gp], 12.5, 1.2)], W)
 
     groups = [[cn, nb2, nb1, sk2, sk1, nc2, nc1], [pair2, pair1], [tail, cas2, cas1, src, bp2, bp1, cp]]
     rows, y = [], 0.0
@@ -425,7 +404,6 @@ def main():
             y = r.draw(y) - TAP_W
             rows.append(r)
         y += TAP_W + 2.5
-    y_top = y - 2.5
 
     # signal trunks alternate with quiet bias trunks, which shield them from each other
     trunks = {
@@ -491,8 +469,8 @@ def main():
     y_left = cap("vocm", "vss", 30.0, 30.0, -side - 30.0, yc)
     cap("vbn", "vss", 15.0, 15.0, -side - 30.0, y_left)
     y_right = cap("vcm_in", "vss", 30.0, 30.0, side, yc)
-    bars = ["vss", "r1", "r2", "r3", "r4", "r5", "r6", "vss"]
-    xs, heads, rbox = res_string(side + 2.0, y_right, bars)
+    # a dummy bar on vss at each end of the six
+    xs, heads, rbox = res_string(side + 2.0, y_right, 8)
     # series jumpers, bottom then top alternately: r1 top is vdd, r6 top is vss
     for i in range(1, 6):
         hy = heads[i][0] if i % 2 == 1 else heads[i][1]
@@ -524,7 +502,7 @@ def main():
             y_out = y
         elif net == "outn" and y != y_out:
             raise SystemExit("outn port is not the mirror of outp")
-    draw_trunks(ports, y_top)
+    draw_trunks(ports)
     for r in rows:
         r.draw_buses()
     lib.add(cell)
