@@ -85,5 +85,5 @@ The plan was reviewed before design work by readers who had only the specificati
    * - 15
      - The CI time counted no extracted fingers. About 150 of them, four transistor records at reltol 1e-6 and the model's block runs bring CI to 4,700 to 5,800 CPU-seconds.
      - moderate
-     - The sampler benches simulate Magic's netlist with each device's fingers merged (49 transistors, 5 of them dummies, in place of 251 fingers), which keeps every extracted capacitor; the function bench at tt read 0.123129 % on it and 0.123125 % on the per-finger netlist. CI on 8 cores took 1,563 s and 8,715 CPU-seconds with the extracted core and before the model. The CI duration is recorded at each landing.
+     - The sampler benches simulate Magic's netlist with each device's fingers merged (49 transistors, 5 of them dummies, in place of 251 fingers), which keeps every extracted capacitor; the function bench at tt read 0.123129 % on it and 0.123125 % on the per-finger netlist. With the extracted core and before the model, two CI runs on 8 cores took 1,563 s (8,780 CPU-seconds) and 858 s (5,097 CPU-seconds), with identical figures. The CI duration is recorded at each landing.
      - CI duration
