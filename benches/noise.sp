@@ -57,6 +57,7 @@ let b = abs((v(xdut.sump) - v(xdut.sumn))/(v(outp) - v(outn)))
 set beta_hold = "$&b"
 noise v(outp,outn) vinp dec 20 1k 10g
 let total = onoise_total
+wrdata noise_hold.txt noise1.onoise_spectrum
 set hold_v = "$&total"
 
 * track

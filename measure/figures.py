@@ -70,6 +70,30 @@ def sfdr_db(samples):
     return float(20.0 * np.log10(signal / spur))
 
 
+def sndr_db(samples):
+    """SNDR in dB of a coherent, unwindowed record.
+
+    The signal is the largest bin above DC, noise and distortion the power
+    of every other bin up to Nyquist. Powers are compared, so the Nyquist
+    bin counts once.
+    """
+    x = vector("samples", samples, 8)
+    n = x.size
+    power = 2.0 * np.abs(np.fft.rfft(x)) ** 2 / n ** 2
+    if n % 2 == 0:
+        power[-1] /= 2.0
+    power = power[1:]
+    k = int(np.argmax(power))
+    signal = power[k]
+    rest = np.sum(np.delete(power, k))
+    # the floors of sfdr_db
+    if np.sqrt(2.0 * signal) <= 1e-12 * np.max(np.abs(x)):
+        raise ValueError("record has no signal above DC")
+    if rest <= 1e-24 * signal:
+        raise ValueError("noise and distortion below the numerical floor; SNDR not resolved")
+    return float(10.0 * np.log10(signal / rest))
+
+
 def _worst(err):
     i = int(np.argmax(np.abs(err)))
     return float(np.abs(err[i])), i

@@ -7,7 +7,7 @@ import pytest
 
 from measure import (NotReady, combine_injections, gain_at_level, held_samples, hold_edges,
                      loop_gain, min_gain_db, phase_margin_deg, read_wrdata, ready_time,
-                     settle_error_pct, sfdr_db, worst_error_pct)
+                     settle_error_pct, sfdr_db, sndr_db, worst_error_pct)
 from measure.post_sfdr import main as post_sfdr_main
 from measure.wrdata import vector_name
 
@@ -220,6 +220,44 @@ def test_sfdr_errors():
         sfdr_db(np.r_[tone(63, 31, 1.0), np.inf])
     with pytest.raises(ValueError, match="no signal"):
         sfdr_db(np.full(64, 0.3))
+
+
+# sndr
+
+def test_sndr_white_noise():
+    n = 16384
+    x = tone(n, 1001, 0.55) + np.random.default_rng(5).normal(0.0, 1e-3, n)
+    assert sndr_db(x) == pytest.approx(20 * np.log10(0.55 / np.sqrt(2) / 1e-3), abs=0.2)
+
+
+def test_sndr_known_harmonic():
+    x = 0.2 + tone(64, 31, 0.55) + tone(64, 29, 0.55 * 10 ** (-63 / 20), 1.1)
+    assert sndr_db(x) == pytest.approx(63.0, abs=1e-9)
+
+
+def test_sndr_adds_powers():
+    x = tone(64, 31, 0.55) + tone(64, 29, 0.55 * 10 ** (-63 / 20)) + tone(64, 3, 0.55 * 10 ** (-63 / 20))
+    assert sndr_db(x) == pytest.approx(63.0 - 10 * np.log10(2), abs=1e-9)
+
+
+def test_sndr_nyquist_counts_once():
+    n = np.arange(64)
+    x = tone(64, 31, 0.55) + 0.55 * 10 ** (-63 / 20) * np.cos(np.pi * n)
+    # a sine against a full-power alternating sequence
+    assert sndr_db(x) == pytest.approx(63.0 - 10 * np.log10(2), abs=1e-9)
+
+
+def test_sndr_errors():
+    with pytest.raises(ValueError, match="at least 8"):
+        sndr_db(tone(7, 3, 1.0))
+    with pytest.raises(ValueError, match="non-finite"):
+        sndr_db(np.r_[tone(63, 31, 1.0), np.nan])
+    with pytest.raises(ValueError, match="not numeric"):
+        sndr_db(["0.1", "zz"] * 8)
+    with pytest.raises(ValueError, match="no signal"):
+        sndr_db(np.full(64, 0.3))
+    with pytest.raises(ValueError, match="numerical floor"):
+        sndr_db(0.1 + tone(64, 31, 0.55))
 
 
 # settling, worst error, ready time
