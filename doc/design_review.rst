@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan, and the plan was fixed before the first circuit. A second reading of the plan later found two faults in the benches, and a review of its layout section found two more (14 and 15). The table keeps every finding with the test or run that covers it now.
+The plan was reviewed before design work by readers who had only the specification and the plan, and the plan was fixed before the first circuit. A second reading of the plan later found two faults in the benches, a review of its layout section found two more (14 and 15), and a review of its model section three (16 to 18). The table keeps every finding with the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,18 @@ The plan was reviewed before design work by readers who had only the specificati
      - moderate
      - The sampler benches simulate Magic's netlist with each device's fingers merged (49 transistors, 5 of them dummies, in place of 251 fingers), which keeps every extracted capacitor; the function bench at tt read 0.123129 % on it and 0.123125 % on the per-finger netlist. With the extracted core and before the model, two CI runs on 8 cores took 1,563 s (8,780 CPU-seconds) and 858 s (5,097 CPU-seconds), with identical figures. The CI duration is recorded at each landing.
      - CI duration
+   * - 16
+     - The model took only the static transfer as the source of the spur. Every hold starts from the reset output, so the settling residual 40 ns after the hold edge also depends on the sample's level alone. At ss_hot it is larger than the spur and moves by 2.7 times for 10 % of tau, so a tau taken from the loop crossover misses model_sfdr by 3.4 to 8.4 dB there.
+     - serious
+     - The model bench runs the hold loop at 13 levels with the holds stretched to 250 ns and fits the static transfer to the reads 240 ns after each edge and the slew rate and tau to the reads at 40 ns, in one run. The split is checked once on a transistor record with stretched holds read at 40 and 440 ns (``doc/notes/model.md``).
+     - row model_sfdr at every corner; ``tests/test_model_fit.py`` (fit of known slew rate and tau, and of a settling with the wrong sign)
+   * - 17
+     - DC sweeps lose the switched-capacitor state: with 100 Gohm on ``vcmfb`` the output common mode lands 301 mV low, and in the bootstrap switch the boost capacitor holds no charge, so Ron at a 1.2 V input is orders of magnitude high.
+     - serious
+     - Every block run of the model is a clocked transient: Ron is read from the switch clocked on at each level after three warm-up cycles, the injection from the switches and phases with an ideal OTA, the static transfer from the clocked hold loop. The noise bench keeps its aids of 1 Gohm and 1 Mohm. Each run fails when its output common mode lies more than 20 mV from ``vocm``.
+     - the model bench's block runs and their common-mode checks
+   * - 18
+     - A bootstrap fault cannot fail model_sfdr, because the model and the transistors move together on the faulted copy, and model_sndr is a stretch row.
+     - moderate
+     - The fault ``boost_pfet_bulk`` is caught by an own check, ``make check-switch``, which runs the switch at each corner and holds the model's switch step alone to the switch's share of the SFDR budget, 72 dB. ``doc/model.md`` gives the model's and the transistors' SFDR with and without the fault.
+     - the fault's entry in ``signoff/sampler.toml``

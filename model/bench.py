@@ -140,6 +140,20 @@ def transistor_record(folder, header, netlist, vdd, deck=RECORD_DECK, reads=(fit
     return edges, held, time.time() - started
 
 
+def differences(held, predicted):
+    """Rms of predicted - held, and of its bins other than DC and the signal's."""
+    d = np.asarray(predicted, dtype=float) - np.asarray(held, dtype=float)
+    spectrum = np.fft.rfft(d)
+    spectrum[0] = 0.0
+    spectrum[int(np.argmax(np.abs(np.fft.rfft(held))[1:])) + 1] = 0.0
+    weight = np.full(spectrum.size, 2.0)
+    weight[0] = 1.0
+    if d.size % 2 == 0:
+        weight[-1] = 1.0
+    rest = np.sqrt(np.sum(weight * np.abs(spectrum) ** 2)) / d.size
+    return float(np.sqrt(np.mean(d ** 2))), float(rest)
+
+
 def modelled(folder, header, netlist, vdd):
     p, lines = blocks(folder, header, netlist, vdd)
     params_file.save(folder / "params.json", p)
@@ -161,8 +175,9 @@ def compared(folder, header, netlist, vdd, deck):
     (folder / "record.txt").write_text("\n".join(rows) + "\n")
     s_t = sfdr_db(held)
     s_m = sfdr_db(predicted)
-    lines.append(f"transistor record {seconds:.0f} s, model against it "
-                 f"{np.sqrt(np.mean((predicted - held) ** 2)) * 1e6:.1f} uV rms")
+    apart, rest = differences(held, predicted)
+    lines.append(f"transistor record {seconds:.0f} s, model against it {apart * 1e6:.1f} uV rms, "
+                 f"{rest * 1e6:.2f} uV rms without DC and the fundamental")
     return lines, {"sfdr_transistor_db": s_t, "sfdr_model_db": s_m, "sfdr_delta_db": abs(s_m - s_t)}
 
 

@@ -174,3 +174,29 @@ def test_hold_refuses_common_mode_and_short_holds(tmp_path):
         fit.hold(hold_record(tmp_path / "a.txt", 60e6, 3.3e-9, 1.2e-9, cm=0.03), 1.8)
     with pytest.raises(ValueError, match="ends before"):
         fit.hold(hold_record(tmp_path / "b.txt", 60e6, 3.3e-9, 1.2e-9, short=True), 1.8)
+
+
+def test_differences_split_the_fundamental_from_the_rest():
+    from model.bench import differences
+    n = 64
+    k = np.arange(n)
+    held = 0.55 * np.sin(2 * np.pi * 31 * k / n)
+    harmonic = 3e-6 * np.sin(2 * np.pi * 29 * k / n)
+    predicted = 1.001 * held + 1e-3 + harmonic
+    apart, rest = differences(held, predicted)
+    assert apart == pytest.approx(np.sqrt(np.mean((predicted - held) ** 2)), rel=1e-12)
+    assert rest == pytest.approx(3e-6 / np.sqrt(2), rel=1e-9)
+    # a Nyquist-bin difference counts once
+    _, rest = differences(held, held + 2e-6 * (-1.0) ** k)
+    assert rest == pytest.approx(2e-6, rel=1e-9)
+
+
+def test_comparison_case_is_a_new_coherent_record():
+    # the outside comparison of doc/model.md, listed whether or not it meets model_sfdr
+    case, rs, period = record_stimulus("tests/cases/model_compare.sp")
+    bench, _, bench_period = record_stimulus("benches/sfdr.sp")
+    assert (rs, period) == (50.0, bench_period)
+    assert case["frequency"] != bench["frequency"] and case["amplitude"] != bench["amplitude"]
+    cycles = case["frequency"] * period * 64
+    assert cycles == pytest.approx(round(cycles), abs=1e-9) and round(cycles) == 13
+    assert 2 * case["amplitude"] * 2 <= 1.2

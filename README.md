@@ -36,7 +36,10 @@ The bench clock is high in track and low in hold. Its falling edge is the hold e
 | offset (sigma of 30 samples, mV) | at most 3 | 1.53 (2.16) | | | |
 | power (mW) | at most 2.5 | 0.97 (0.97) | | | |
 | startup, iref on time / 500 ns late (ns) | at most 1000 | 290 / 790 (190 / 690) | 290 / 790 (290 / 790) | 290 / 790 (290 / 790) | 290 / 690 (190 / 690) |
-| model_sfdr, model_sndr (stretch) | | not built | | | |
+| model_sfdr (model SFDR against the transistors' on the sfdr record at reltol 1e-6, dB) | at most 3 | 0.95 | 0.60 | 0.35 | 0.97 |
+| model_sndr, stretch (model alone, 4096 samples with noise at 100 C, dB) | at least 59 | 64.6 | 64.9 | 64.9 | 64.2 |
+
+The model rows have no schematic figure in brackets: the model was built on the extracted core, and `doc/model.md` gives the transistors' and the model's SFDR behind each difference.
 
 The extracted core adds 2,655 fF of wiring capacitance (pex figure of `signoff run signoff/ota_core.toml`), of which about 23 fF sit on each summing node and 170 fF on each output (summed from Magic's netlist). The held error rises because 1.7 fF between each summing node and its own output stands beside the sampling capacitor in hold (`doc/notes/summing_node_coupling.md`). The SFDR falls by 1.8 to 2.3 dB at every corner, and the cmfb bench's common-mode kick now settles without overshoot at tt and ss_hot. The schematic's offset figure of 2.16 mV read the second of two holds; the bench now reads the fourth (`doc/notes/offset_warmup.md`), and the extracted core's netlist lists its devices in another order, so its 30 samples are other draws of the same mismatch; at one standard error, 30 samples estimate sigma within about 13 %.
 
@@ -49,7 +52,15 @@ Each bench was also run once at its worst corner with reltol 1e-6 and vntol 1e-8
 | figure | 103.3 | 91.2 | 99.1 | 109.4 |
 | rise over reltol 1e-5 | 0.5 | 0.1 | 0.3 | 1.7 |
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis: it adds the .noise of the hold configuration, integrated from 1 kHz to 10 GHz, to the track-phase noise of the charge on the sampling capacitors referred to the output. The rows that are not met or not built yet are listed in `signoff/pending`.
+The noise figure is an estimate, because ngspice has no periodic noise analysis: it adds the .noise of the hold configuration, integrated from 1 kHz to 10 GHz, to the track-phase noise of the charge on the sampling capacitors referred to the output. The rows that are not met are listed in `signoff/pending`.
+
+`doc/datasheet.md` is the reference manual for a user of the IP: pins, operating conditions, every row at every corner, device voltages at 1.98 V, start-up, noise, plots and the limits of use.
+
+## Model
+
+`model/` is a Python model that follows one held sample through tracking with the switch's Ron, charge injection, the static hold with the OTA's open-loop transfer, slewing and linear settling to the read time, and the sampled and OTA noise. Every parameter comes from block simulations at the same corner, which the command bench `model` runs on the extracted core before it runs the sfdr record at reltol 1e-6 and the model on the same record; `model_long` runs the model alone on a 4096-sample record with noise at 100 C. `doc/model.md` gives the steps, the block runs, the transistors' and the model's SFDR at each corner, a check of the static and settling parts on a record with stretched holds, and a comparison at an input that no bench runs.
+
+The planted fault `boost_pfet_bulk` ties the bulk of the bootstrap switch's boost pfet to vdd. The model and the transistors move together on the faulted copy, so model_sfdr cannot catch it, and the transistors' SFDR stays above 60 dB. `make check-switch` catches it: it runs the switch at each corner and holds the model's switch step alone to 72 dB, the switch's share of the SFDR budget.
 
 ## Layout
 
@@ -94,7 +105,7 @@ On a fresh machine these two commands do all the set-up that they need:
 
 ```
 make sim     # the function bench at the typical corner: held levels and the worst error
-make test    # pytest on the measurement code, in a venv under build/
+make test    # pytest on the measurement code and the model, in a venv under build/
 ```
 
-`make layout` writes the core's GDS, `make extract` the merged netlist of it that the sampler benches simulate, and `make plots` the layout picture. `make signoff` runs the whole sign-off, and `.ci/run` is the CI job (tests, layout and extraction, `signoff run` on each configuration in `signoff/`, and the pending list).
+`make layout` writes the core's GDS, `make extract` the merged netlist of it that the sampler benches simulate, `make plots` the datasheet's plots and the layout picture from their own runs, `make stress` the device voltages at 1.98 V, and `make check-switch` the model's switch step at each corner. `make signoff` runs the whole sign-off, and `.ci/run` is the CI job (tests, layout and extraction, `signoff run` on each configuration in `signoff/`, and the pending list).

@@ -1,0 +1,151 @@
+# yeldroop-sampler datasheet
+
+yeldroop-sampler is a fully differential track-and-hold for SKY130 at 10 MS/s. It samples a 1.2 V peak-to-peak differential input on 1 pF of cap_mim_m3_1 per side through bootstrapped switches with bottom-plate sampling. In hold the same capacitors are flipped around a folded-cascode OTA, so the held differential output equals the sampled input. The OTA's cascodes and current sources are biased by wide-swing cascode current mirrors from one reference current, a switched-capacitor CMFB sets the output common mode, and a transistor-level clock generator makes the non-overlapping phases from one clock pin. Every block is hand-written SPICE on the kit's devices. The OTA core (`ota_core`: the OTA, its bias and the CMFB) is drawn and extracted, and the other blocks are schematics.
+
+```
+            ph1                      Cs 1 pF
+  inp --50--[bootstrap]--+-- botp ----||---- sump --+
+                         |                          |   +-----------------------+
+                         +--[bootstrap]-- outp      +---| folded-cascode OTA    |--+-- outp
+                             ph2 (flip)                 | PMOS pair, wide-swing |  |
+  inn --50--[bootstrap]--+-- botn ----||---- sumn ------| cascode bias from     |--+-- outn
+            ph1          |                              | iref, SC CMFB         |  |
+                         +--[bootstrap]-- outn          +-----------------------+  |
+                             ph2 (flip)                  top plates to vcm_in on   |
+                                                         ph1e, outputs shorted ----+
+                                                         on ph1
+  clk --500--[clock_gen]-- ph1 ph1e ph2 and their complements
+```
+
+## Operation and timing
+
+The clock `clk` is high in track and low in hold. Its falling edge, where `clk` crosses vdd/2 on the pin, is the hold edge. In track each capacitor's bottom plate follows its input through a bootstrapped NMOS switch, its top plate sits at `vcm_in` (vdd/6), and the two outputs are shorted together, so the differential output is zero and the output common mode rests at vdd/2. In hold the bottom plate of each capacitor is connected to the output of its own side and its top plate drives the OTA input, so that `outp - outn` settles from zero to `inp - inn` as sampled.
+
+| phase | high during | drives |
+|---|---|---|
+| `ph1e` | track, falls first at the hold edge | top-plate switches to `vcm_in`, whose opening is the sampling instant |
+| `ph1` | track | input switches, output reset switch, CMFB refresh |
+| `ph2` | hold | bootstrapped flip switches, CMFB connection to the outputs |
+| `ph1e_b`, `ph1_b`, `ph2_b` | complements | transmission gates and top-plate dummies |
+
+At the hold edge `ph1e` falls first, then `ph1`, and then `ph2` rises. At the track edge `ph2` falls before `ph1` and `ph1e` rise. Every settling, accuracy and spectral figure below is read 40 ns after the hold edge, except the stretch row settle_30ns. With the 50 % clock at 10 MS/s the held output is therefore valid from 40 ns after the hold edge until the next rising edge of `clk`, and the converter behind the sampler must take its sample in that window.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| `inp`, `inn` | input | differential input |
+| `outp`, `outn` | output | held differential output, common mode vdd/2 |
+| `clk` | input | sampling clock, high in track, hold edge falling |
+| `iref` | input | reference current into the pin |
+| `vdd`, `vss` | supply | supply and ground |
+
+The drawn cell `ota_core` also brings out its bias lines (`vbtail`, `vbp`, `vbpc`, `vbnc`, `vbn`, `vcm_in`, `vocm`), so that a second interleaved channel can share them.
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply `vdd` | 1.62 to 1.98 V |
+| temperature | 0 to 100 C |
+| input common mode | 0.9 V ± 0.1 V |
+| input range | 1.2 V peak-to-peak differential full scale, each input 0.6 to 1.2 V at 0.9 V common mode |
+| input source | 50 ohm per side |
+| clock | 10 MS/s, 50 % duty cycle, driven through 500 ohm with 200 ps edges |
+| reference current | 20 uA into `iref`, from a source of 1 Mohm in parallel with 1 pF |
+| load | 1 pF on each output |
+
+## Performance
+
+The figures are from one `signoff run signoff/sampler.toml` of this tree in CI, with reltol 1e-5 and vntol 1e-7. Every sampler bench simulates `ota_core` from its extracted layout (Magic's netlist with its wiring capacitance and each device's fingers merged), and the other blocks from their schematics with estimated wire loads. The next CI run will confirm them. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C, res and cap high), ss_cold (1.62 V, 0 C, res and cap high) and ff_cold (1.98 V, 0 C, res and cap low). Stretch rows are printed and gate nothing.
+
+| row | figure | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| function_tt, function | held error, worst of nine levels from -0.6 to +0.6 V in both orders (% of full scale) | at most 1 | 0.123 | 0.125 | 0.114 | 0.137 |
+| settle_40ns | full-scale step, error 40 ns after the hold edge (% of final value) | at most 0.1 | 0.0022 | 0.0159 | 0.0062 | 0.0008 |
+| settle_30ns, stretch | the same, 30 ns after the hold edge (%) | at most 0.1 | 0.046 | 0.192, missed | 0.107, missed | 0.015 |
+| sfdr | 64-sample coherent record at 4.84 MHz, 1.1 V peak-to-peak differential (dB) | at least 60 | 101.0 | 88.8 | 97.0 | 105.9 |
+| noise | total differential output noise at 100 C (uV rms) | at most 250 | 228 | 220 | 220 | 238 |
+| ota_gain | OTA open-loop gain, least over the output swing, in the clocked sampler (dB) | at least 60 | 67.5 | 63.3 | 66.8 | 67.8 |
+| hold_pm | phase margin of the hold loop (deg) | at least 60 | 82.9 | 84.1 | 84.6 | 81.9 |
+| cm_overshoot | output common-mode step, overshoot (%) | at most 10 | 0 | 0 | 0.30 | 0.004 |
+| offset | input-referred offset with charge injection, sigma of 30 fixed-seed mismatch samples (mV) | at most 3 | 1.53 | | | |
+| power | supply power with the reference current (mW) | at most 2.5 | 0.97 | | | |
+| startup | ready time after the supply ramp, `iref` on time / 500 ns late (ns) | at most 1000 | 290 / 790 | 290 / 790 | 290 / 790 | 290 / 690 |
+| model_sfdr | model SFDR against the transistors' on the sfdr record at reltol 1e-6 (dB) | at most 3 | 0.95 | 0.60 | 0.35 | 0.97 |
+| model_sndr, stretch | model SNDR of a 4096-sample record with noise at 100 C (dB) | at least 59 | 64.6 | 64.9 | 64.9 | 64.2 |
+
+The function and function_tt rows read the same bench, and function_tt is judged at tt alone. The noise and model_sndr rows run at 100 C at every corner, so ss_hot and ss_cold differ only in name there. Offset and power are judged at tt only. The noise figure is an estimate (see Noise). The open-loop gain of `ota_core` alone on its extracted layout, held by a bench servo at each output level, is the row ota_gain of `signoff run signoff/ota_core.toml`: 67.5 dB at tt, 63.7 at ss_hot, 67.0 at ss_cold and 67.6 at ff_cold, against the same 60 dB.
+
+The sfdr row runs at reltol 1e-5. The same record on the schematic at reltol 1e-6 (`signoff sim` at each corner, once outside CI) reads between 0.1 dB (ss_hot) and 1.7 dB (ff_cold) higher, so the record against which the model is compared runs at reltol 1e-6.
+
+### Model against transistors
+
+The Python model (document Model of the sampler) follows one held sample through the track, the sample, the static and dynamic hold and the noise, with its parameters from block simulations at the same corner. The command bench `model` of the same run simulates the blocks and the sampler's sfdr record at reltol 1e-6 on the extracted `ota_core`, and runs the model on that record; the row model_sfdr is the difference of the two SFDRs. `model_long` runs the model alone on 4096 samples with noise at 100 C.
+
+| SFDR (dB) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| transistors, sfdr record at reltol 1e-6 | 101.41 | 88.86 | 97.36 | 107.78 |
+| model, same record | 102.36 | 89.46 | 97.71 | 108.75 |
+
+## Power
+
+The power row is the average power at tt (1.8 V, 27 C) drawn from the supply and the reference current together, with a full-scale 1.09 MHz sine at the input, read over the ten clock cycles that follow two warm-up cycles.
+
+## Device voltages at 1.98 V
+
+`make stress` runs the whole sampler at 1.98 V with the extracted `ota_core` and the other blocks from their schematics, and reports for every MOS device its largest |Vgs|, |Vgd|, |Vds| and |Vgb|, and for every MIM capacitor and poly resistor its largest |V|. Device names are instance paths within `sampler`. The fixture is that of the sfdr bench, with a full-scale 4.75 MHz sine at an input common mode of 1.0 V (each input 0.7 to 1.3 V) and of 0.8 V, run for 2.5 us at reltol 1e-5. The run starts from an operating point that leaves the boost capacitors nearly empty, which no supply ramp does, so the figures are taken from 0.5 us to 2.5 us, over 20 holds.
+
+| corner, input common mode | \|Vgs\| (V) | \|Vgd\| (V) | \|Vds\| (V) | \|Vgb\| (V) | MIM capacitor (V) |
+|---|---|---|---|---|---|
+| ff, 1.98 V, 0 C, res and cap low, 1.0 V | 2.26 `xclk.xd2n` | 2.26 `xclk.xd2n` | 2.26 `xclk.xd1n` | 3.85 `xswfn.xmq1` | 1.99 `xswin.xcq2` |
+| ff, 1.98 V, 0 C, res and cap low, 0.8 V | 2.26 `xclk.xd2n` | 2.26 `xclk.xd2n` | 2.26 `xclk.xd1n` | 3.85 `xswfp.xmq1` | 1.99 `xswip.xcq2` |
+| ff, 1.98 V, 100 C, res and cap low, 1.0 V | 2.26 `xclk.xd2n` | 2.25 `xclk.xd2n` | 2.26 `xclk.xd1n` | 3.84 `xswfn.xmq1` | 1.99 `xswfp.xcq2` |
+| ff, 1.98 V, 100 C, res and cap low, 0.8 V | 2.26 `xclk.xd2n` | 2.25 `xclk.xd2n` | 2.26 `xclk.xd1n` | 3.84 `xswfp.xmq1` | 1.99 `xswip.xcq2` |
+
+The largest terminal-pair voltage is in the clock generator's ph1 delay stage. Its slow node `d1`, the output of the l = 0.6 um inverter, is pushed past the rails by its input's edges through the gate-drain capacitance, by 0.28 V above vdd and 0.24 V below vss at 0 C, and both that inverter's drain and the next stage's gate see the swing. The largest |Vgb| is on the voltage doubler (`xmq1`, `xmq2`) of each bootstrapped switch and on the recharge device `xmt` that it drives, whose gates are pumped to about twice vdd. At the instant of its largest |Vgb| at 0 C, `xmq1` conducts, and its |Vgs| and |Vgd| are 1.82 and 1.87 V. The gate of each main switch `xmsa` to `xmse` reaches 3.08 V at an input common mode of 1.0 V, with |Vgs| and |Vgd| of 1.81 V or less. In the bootstrapped switches no other device exceeds 2.04 V (Vds of `xmk`), and in `ota_core` none exceeds 1.47 V between terminals or 2.01 V from gate to bulk. No poly resistor carries more than 0.36 V. The common mode moves only the boosted gates of the input switches, so the worst figures do not depend on it. In the first 0.5 us, which is not counted, the doubler devices see up to 2.78 V at 0 C as the empty capacitors charge.
+
+## Start-up
+
+The startup row ramps the supply from 0 to vdd in 1 us with the clock running and a full-scale input that alternates in sign every sample, and turns `iref` on at the end of the ramp or 500 ns later. Its figure is the time from the end of the ramp after which every held sample stays within 1 % of full scale. The bias is set by `iref` through plain mirrors and has no start-up circuit of its own.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise row is an estimate. It adds, as root sum of squares, two .noise analyses integrated from 1 kHz to 10 GHz. The first holds the clock low and takes the differential output in hold. The second holds the clock high and takes the charge on the sampling capacitors in track (bottom plate less summing node over the feedback factor), which holds the sampled kT/C referred to the held output. Both run at 100 C, and the switched-capacitor nodes get noiseless DC paths to the levels that the clocked circuit sets there.
+
+## Plots
+
+![settling](settle.png)
+
+Full-scale step settling of both signs at ss_hot, extracted `ota_core`, from `make plots` (`signoff sim signoff/sampler.toml settle --corner ss_hot`).
+
+![spectrum](spectrum.png)
+
+Spectrum of the 64-sample held record at ss_hot, transistors with the extracted `ota_core` against the model, from `make plots` (`signoff sim signoff/sampler.toml model --corner ss_hot`).
+
+![gain](gain.png)
+
+Open-loop gain of `ota_core` alone against the differential output level at the four corners, extracted layout, from `make plots` (`signoff sim signoff/ota_core.toml gain`).
+
+![noise](noise.png)
+
+Differential output noise density of the hold configuration at tt and 100 C, extracted `ota_core`, from `make plots` (`signoff sim signoff/sampler.toml noise --corner tt`).
+
+<img src="ota_core_layout.png" width="200" alt="ota_core layout">
+
+The layout of `ota_core`, drawn by `make layout`. It covers 36,750 um^2, the figure of `signoff run signoff/ota_core.toml`, and its floorplan and matching groups are given in the document Layout of ota_core.
+
+## Limits of use
+
+- Every performance row runs at an input common mode of 0.9 V. The ends of the ±0.1 V range were run only in the device-voltage runs at 1.98 V, which judge no accuracy.
+- Only `ota_core` is drawn and extracted. The bootstrapped switches, the sampling network with its 1 pF capacitors and the clock generator are simulated from their schematics with estimated wire loads, including the plate-to-substrate capacitance of each MIM capacitor, which the kit's model lacks.
+- The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+- Mismatch enters only the offset row, 30 fixed-seed samples at tt. At one standard error 30 samples estimate a sigma within about 13 %. Every other figure is without mismatch.
+- The stretch row settle_30ns is missed at ss_hot and ss_cold. The output capacitance that holds the noise row below 250 uV slows the settling tail (design note Stretch row settle_30ns on the extracted core).
+- `signoff/pending` lists what is not met: the stretch row settle_30ns alone.
+- The model leaves out the static offset, memory between samples and even-order settling errors, and its sampling instant differs from the transistors' by 46 to 69 ps (document Model of the sampler, section What the model leaves out).
+- The device voltages at 1.98 V were not judged against the kit's reliability limits. The boosted gates and the doubler nodes rise above vdd by design, and the clock generator's delay node overshoots both rails, which puts 2.26 V across two of its devices, above the 1.98 V supply.
+- Only a 10 MS/s clock with a 50 % duty cycle was run, apart from one hold stretched to 1 us in the settle bench, and only a 1 us supply ramp in the startup row.
+- The sign-off corners pair slow process with high resistance and capacitance and fast process with low. Three further crossings were run once on the schematic (Crossings of the ranges), and fast process at 1.98 V and 100 C only in the device-voltage runs.
+- The pins are core-level nets. The IP contains no ESD protection and no pad drivers.
+- A second interleaved channel sharing the bias and clock generator was not simulated.
