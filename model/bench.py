@@ -19,7 +19,7 @@ RECORD_OPTIONS = "reltol=1e-6"
 BLOCK_OPTIONS = "reltol=1e-6"
 RECORD_SAMPLES = 64
 LONG_SAMPLES = 4096
-# prime, so that every sample has its own phase; 4.851 MHz at 10 MS/s
+# odd, so that the 4096 samples fall on 4096 phases; 4.851 MHz at 10 MS/s
 LONG_BIN = 1987
 LONG_SEED = 1
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
