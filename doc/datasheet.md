@@ -57,7 +57,7 @@ The drawn cell `ota_core` also brings out its bias lines (`vbtail`, `vbp`, `vbpc
 
 ## Performance
 
-The figures are from one `signoff run signoff/sampler.toml` of this tree in CI, with reltol 1e-5 and vntol 1e-7. Every sampler bench simulates `ota_core` from its extracted layout (Magic's netlist with its wiring capacitance and each device's fingers merged), and the other blocks from their schematics with estimated wire loads. The next CI run will confirm them. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C, res and cap high), ss_cold (1.62 V, 0 C, res and cap high) and ff_cold (1.98 V, 0 C, res and cap low). Stretch rows are printed and gate nothing.
+The figures are from one `signoff run signoff/sampler.toml` of this tree in CI, with reltol 1e-5 and vntol 1e-7, and reltol 1e-6 in the model's record and block runs. Every sampler bench simulates `ota_core` from its extracted layout (Magic's netlist with its wiring capacitance and each device's fingers merged), and the other blocks from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C, res and cap high), ss_cold (1.62 V, 0 C, res and cap high) and ff_cold (1.98 V, 0 C, res and cap low). Stretch rows are printed and gate nothing.
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|

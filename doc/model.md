@@ -12,7 +12,7 @@ All voltages are differential except where a step works per side.
 | sample | q/Cs = vb + inj(vb) | inj(v) from the network run |
 | hold, static | vout - vsum(vout)/beta = g q/Cs | vsum(vout) and the charge gain g from the hold run, beta from the noise bench |
 | hold, dynamic | from 0 V, slewing at SR until the rest is SR tau, then linear settling with tau, read 40 ns after the hold edge less the delay to `ph2` | SR, tau and the delay from the hold run |
-| noise | a Gaussian of numpy's `default_rng(seed)` | the noise bench's total, hold and track |
+| noise | a Gaussian of numpy's `default_rng(seed)` | its rms, the noise bench's total of hold and track |
 
 Ron(v), inj(v) and vsum(vout) are least-squares polynomials through the measured levels (degree 4, 5 and 5), and the model refuses a level outside the measured range. The charge gain g = Cs/(Cs + Cc) holds the coupling Cc of each summing node to its own output in the extracted core, about 1.7 fF (design notes Summing-node coupling in the extracted core, and Model gain and sampling instant).
 
@@ -41,7 +41,7 @@ The figures are from `signoff sim` of the benches `model` and `model_long` at ea
 | model_sfdr, difference (at most 3) | 0.95 | 0.60 | 0.35 | 0.97 |
 | model_sndr, 4096 samples with noise at 100 C (stretch, at least 59) | 64.6 | 64.9 | 64.9 | 64.2 |
 
-Apart from DC and the fundamental, the model's held samples lie 0.28 uV rms (ff_cold) to 1.23 uV rms (ss_hot) from the transistors'. The fitted settling misses the hold run's reads at 40 ns by 0.06 to 0.64 uV rms, and the static step its settled levels by 0.18 to 1.15 uV rms.
+Apart from DC and the fundamental, the model's held samples lie 0.28 uV rms (ff_cold) to 1.22 uV rms (ss_hot) from the transistors'. The fitted settling misses the hold run's reads at 40 ns by 0.06 to 0.64 uV rms, and the static step its settled levels by 0.18 to 1.15 uV rms.
 
 ## Split of the static and the settling parts
 
