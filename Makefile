@@ -33,7 +33,7 @@ $(VENV)/.matplotlib: $(PYTHON)
 	$(VENV)/bin/pip install -q --no-cache-dir matplotlib
 	touch $@
 
-# one thread a run, two runs at once; make plots PLOTS=gain remakes one
+# two plots at once, each ngspice run on one thread; make plots PLOTS=gain remakes one
 plots: extract $(VENV)/.matplotlib
 	$(MAKE) -j2 $(PLOTS:%=plot-%)
 	$(PYTHON) layout/render.py build/gds/ota_core.gds doc/ota_core_layout.png
