@@ -326,20 +326,20 @@ def name_of(device, labels):
     return f"{short} ({labels[device]})" if device in labels else short
 
 
-def report(title, rows, warmup, labels):
-    print(f"\n{title}")
-    print(f"  {'kind':<4} {'quantity':<8} {'worst (V)':>9} {'at (ns)':>8}  device")
+def worst_lines(rows, labels):
     for kind, quantities in QUANTITIES.items():
         for quantity in quantities:
             r = top(rows, kind, quantity)
             print(f"  {kind:<4} |{quantity}|{'':<{6 - len(quantity)}} {r['volts']:9.3f} "
                   f"{r['time'] * 1e9:8.1f}  {name_of(r['device'], labels)}")
+
+
+def report(title, rows, warmup, labels):
+    print(f"\n{title}")
+    print(f"  {'kind':<4} {'quantity':<8} {'worst (V)':>9} {'at (ns)':>8}  device")
+    worst_lines(rows, labels)
     print(f"  first {WARMUP * 1e9:g} ns, from the operating point")
-    for kind, quantities in QUANTITIES.items():
-        for quantity in quantities:
-            r = top(warmup, kind, quantity)
-            print(f"  {kind:<4} |{quantity}|{'':<{6 - len(quantity)}} {r['volts']:9.3f} "
-                  f"{r['time'] * 1e9:8.1f}  {name_of(r['device'], labels)}")
+    worst_lines(warmup, labels)
     per_device = {}
     for r in rows:
         if r["device"] not in per_device or r["volts"] > per_device[r["device"]]["volts"]:
