@@ -85,10 +85,8 @@ def blocks(folder, header, netlist, vdd):
     if noise_cm > fit.CM_LIMIT_V * 1e3:
         raise SimulationError(f"noise: output common mode {noise_cm:.1f} mV from vocm")
     stimulus, rs, _ = record_stimulus(RECORD_DECK)
-    levels = switch["level_v"]
-    ron = sampler.Curve("switch", levels, switch["ron_ohm"], min(4, len(levels) - 1))
-    inj = sampler.Curve("injection", net["injection"]["level_v"], net["injection"]["offset_v"],
-                        min(5, len(net["injection"]["level_v"]) - 2))
+    ron = sampler.ron_curve(switch)
+    inj = sampler.injection_curve(net["injection"])
     # the ramp sampled at the input's common mode; the model adds the lag at each level itself
     delay = net["sampling_instant_s"] + (rs + float(ron(stimulus["offset"]))) * net["track_cap_f"]
     q = sampler.sample(seen["level"], inj)

@@ -27,11 +27,20 @@ class Curve:
         return self.poly(self.inside(v))
 
 
+def ron_curve(switch):
+    return Curve("switch", switch["level_v"], switch["ron_ohm"], min(4, len(switch["level_v"]) - 1))
+
+
+def injection_curve(injection):
+    return Curve("injection", injection["level_v"], injection["offset_v"],
+                 min(5, len(injection["level_v"]) - 2))
+
+
 def curves(p):
-    sw, inj, ota = p["switch"], p["injection"], p["ota"]
-    ron = Curve("switch", sw["level_v"], sw["ron_ohm"], min(4, sw["level_v"].size - 1))
-    dq = Curve("injection", inj["level_v"], inj["offset_v"], min(5, inj["level_v"].size - 2))
-    vsum = Curve("ota", ota["vout_v"], ota["vsum_v"], min(5, ota["vout_v"].size - 2))
+    ota = p["ota"]
+    ron = ron_curve(p["switch"])
+    dq = injection_curve(p["injection"])
+    vsum = Curve("ota", ota["vout_v"], ota["vsum_v"], min(5, len(ota["vout_v"]) - 2))
     return ron, dq, vsum
 
 
