@@ -269,10 +269,29 @@ def draw_trunks(ports):
     for (net, x), ys in TRUNKS.items():
         if len(ys) < 2 and net not in ports:
             raise SystemExit(f"trunk {net} at {x} joins nothing")
-        box("m3", x - TRUNK_W / 2, min(ys) - 0.25, x + TRUNK_W / 2, max(ys) + 0.25)
+        y0 = min(ys) - 0.25
+        for yh, dy in sorted(HOPS.get((net, x), [])):
+            if any(abs(t - yh) < dy + 0.5 for t in ys):
+                raise SystemExit(f"trunk {net} at {x} lands inside its hop")
+            box("m3", x - TRUNK_W / 2, y0, x + TRUNK_W / 2, yh - dy + 0.25)
+            y0 = yh + dy - 0.25
+        box("m3", x - TRUNK_W / 2, y0, x + TRUNK_W / 2, max(ys) + 0.25)
+
+
+def hop(net, x, y, shield):
+    """the trunk of net drops to met2 under a met3 patch on the shield lines at y +- shield"""
+    dy = shield + 0.8
+    HOPS.setdefault((net, x), []).append((y, dy))
+    for yv in (y - dy, y + dy):
+        via2(x, yv)
+    box("m2", x - 0.2, y - dy - 0.2, x + 0.2, y + dy + 0.2)
+    box("m3", x - 0.4, y - shield - 0.25, x + 0.4, y + shield + 0.25)
+    for yv in (y - shield, y + shield):
+        via3(x, yv)
 
 
 TRUNKS = {}
+HOPS = {}
 
 
 class M4:
@@ -408,9 +427,9 @@ def main():
     # signal trunks alternate with quiet bias trunks, which shield them from each other
     trunks = {
         "sump": [-1.0], "sumn": [1.0], "tail": [-2.0, 2.0], "fp": [-3.0], "fn": [3.0],
-        "vbnc": [-4.0, 4.0], "outp": [-5.0], "outn": [5.0], "vbpc": [-6.0, 6.0], "sp": [-7.0], "sn": [7.0],
+        "vbnc": [-4.0, 4.0], "vcm_in": [-5.0], "vbpc": [-6.0, 6.0], "sp": [-7.0], "sn": [7.0],
         "vbp": [-8.0, 8.0], "bp": [-9.0], "bn": [9.0], "vbn": [-10.0, 10.0], "ap": [-11.0], "an": [11.0],
-        "vbtail": [-12.0, 12.0], "vcmfb": [-13.0, 13.0], "vocm": [-14.0, 14.0], "vcm_in": [-15.0],
+        "vbtail": [-12.0, 12.0], "vcmfb": [-13.0, 13.0], "vocm": [-14.0, 14.0], "outp": [-15.0], "outn": [15.0],
         "iref": [16.0], "xn": [17.0], "yp": [18.0], "yv": [19.0], "yq": [20.0],
         "ph1": [-16.0], "ph2": [-17.0], "ph1_b": [-18.0], "ph2_b": [-19.0],
         "vdd": [-21.0, 21.0], "vss": [-22.0, 22.0],
@@ -433,12 +452,23 @@ def main():
         label(net, "m4", edge - 0.3 if right else edge + 0.3, y)
         return y
 
-    # summing nodes leave first, each with 2.5 um kept clear beside its line
+    # summing nodes leave first, between two vss lines 1.5 um clear of them, and 1 um kept clear outside
     ys = TRUNKS[("sump", -1.0)]
     y_sum = round(sum(ys) / len(ys))
     for net, right in (("sump", False), ("sumn", True)):
-        y = port(net, right, y_sum)
-        m4.lines.append((y, -x_edge if not right else 0.0, 0.0 if not right else x_edge, 5.0))
+        if port(net, right, y_sum) != y_sum:
+            raise SystemExit("summing node lines moved")
+    for dy in (-2.0, 2.0):
+        m4.line(y_sum + dy, -x_edge, x_edge, step=0.0)
+        for x in trunks["vss"]:
+            land("vss", x, y_sum + dy)
+    m4.lines.append((y_sum, -x_edge, x_edge, 6.5))
+    # output trunks stay clear of the pair rows and pass under the summing-node lines on met2
+    for net in ("outp", "outn"):
+        for x in trunks[net]:
+            if abs(x) < pair1.width / 2 + TAP_W + 1.0:
+                raise SystemExit(f"{net} trunk runs through the pair rows")
+            hop(net, x, y_sum, 2.0)
 
     def cap(top, bot, w, l, x0, y0):
         """a mim cap and its two met4 lines to the nearest trunks"""
