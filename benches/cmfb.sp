@@ -19,10 +19,10 @@ vinn inns 0 0.9
 rinp inps inp 50
 rinn inns inn 50
 
-* equal kicks of 0.8 V through 0.2 pF, about 65 mV of common mode on each output
+* equal kicks of 0.8 V through 0.25 pF, about 65 mV of common mode on each output
 vkick kick 0 pwl(0 0 265n 0 265.2n 0.8 315n 0.8 315.2n 0)
-ckickp kick outp 0.2p
-ckickn kick outn 0.2p
+ckickp kick outp 0.25p
+ckickn kick outn 0.25p
 
 .ic v(xdut.sump)={vdd/6} v(xdut.sumn)={vdd/6} v(xdut.xcore.vcmfb)=0.66 v(outp)={vdd/2} v(outn)={vdd/2}
 

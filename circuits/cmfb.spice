@@ -1,11 +1,12 @@
 .subckt cmfb outp outn vcmfb vocm vbn ph1 ph1_b ph2 ph2_b vdd vss
 
-* sense caps, 0.5 pF; the 1.4 pF of cmfb sink gates on vcmfb divides them down
-xcsp vcmfb outp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcsn vcmfb outn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+* sense caps, 1 pF against the 2.4 pF of cmfb-half gates on vcmfb; they took 0.5 pF of the hold
+* load from the output caps, which raises the common-mode loop gain
+xcsp vcmfb outp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcsn vcmfb outn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * refresh caps, 0.4 pF, charged to vocm - vbn in track and put across the sense caps in hold;
-* a wrong common mode falls to 0.56 of itself each cycle
+* a wrong common mode falls to 0.71 of itself each cycle
 xcrp ap bp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcrn an bn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 

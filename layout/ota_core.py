@@ -380,7 +380,7 @@ def main():
     # bias
     nb1 = Row("bias_n1", "n", "vss", [
         Island("vss", [("iref", "iref"), ("iref", "vbp"), ("iref", "vbpc"), ("iref", "vbtail")], 4.0, 1.2),
-        Island("vss", [("vbn", "xn")], 9.6, 1.2),
+        Island("vss", [("vbn", "xn")], 9.6, 1.8),
     ], W)
     nb2 = Row("bias_n2", "n", "vss", [
         Island("xn", [("vbnc", "vbn")], 6.4, 1.0), Island("vss", [("vbnc", "vbnc")], 0.7, 1.0),
@@ -394,27 +394,27 @@ def main():
     ], W)
     # ota
     src = Row("sources", "p", "vdd", [
-        Island("vdd", [("vbp", "sp"), ("vbp", "sn")] * 8, 16.5, 1.0),
+        Island("vdd", [("vbp", "sp"), ("vbp", "sn")] * 8, 19.4, 1.0),
     ], W)
     cas = lambda a, b: Row("cascodes", "p", "vdd", [
-        Island(a[0], [("vbpc", a[1])] * 3, 15.0, 0.5), Island(b[0], [("vbpc", b[1])] * 3, 15.0, 0.5),
+        Island(a[0], [("vbpc", a[1])] * 3, 17.6, 0.5), Island(b[0], [("vbpc", b[1])] * 3, 17.6, 0.5),
     ], W)
     cas1, cas2 = cas(("sp", "outp"), ("sn", "outn")), cas(("sn", "outn"), ("sp", "outp"))
     tail = Row("tail", "p", "vdd", [
-        Island("vdd", [("vbtail", "tail")] * 3, 12.5, 0.5), Island("vdd", [("vbtail", "vbtail")], 7.5, 0.5),
-        Island("vdd", [("vbtail", "tail")] * 3, 12.5, 0.5),
+        Island("vdd", [("vbtail", "tail")] * 3, 17.5, 0.5), Island("vdd", [("vbtail", "vbtail")], 7.5, 0.5),
+        Island("vdd", [("vbtail", "tail")] * 3, 17.5, 0.5),
     ], W)
     pair1 = Row("pair", "p", "tail", [
-        Island("tail", [("sump", "fp")] * 2 + [("sumn", "fn")] * 2, 17.5, 0.5)], 17.0)
+        Island("tail", [("sump", "fp")] * 2 + [("sumn", "fn")] * 2, 18.0, 0.35)], 17.0)
     pair2 = Row("pair", "p", "tail", [
-        Island("tail", [("sumn", "fn")] * 2 + [("sump", "fp")] * 2, 17.5, 0.5)], 17.0)
+        Island("tail", [("sumn", "fn")] * 2 + [("sump", "fp")] * 2, 18.0, 0.35)], 17.0)
     nc = lambda a, b: Row("ncascodes", "n", "vss", [
-        Island(a[0], [("vbnc", a[1])], 19.2, 1.0), Island(b[0], [("vbnc", b[1])], 19.2, 1.0),
+        Island(a[0], [("vbnc", a[1])] * 2, 11.25, 1.0), Island(b[0], [("vbnc", b[1])] * 2, 11.25, 1.0),
     ], W)
     nc1, nc2 = nc(("fp", "outp"), ("fn", "outn")), nc(("fn", "outn"), ("fp", "outp"))
     gp, gn, fp, fn = ("vcmfb", "fp"), ("vcmfb", "fn"), ("vbn", "fp"), ("vbn", "fn")
-    sk1 = Row("sinks", "n", "vss", [Island("vss", [gp, fn, fp, gn, gp, fn, fp, gn], 12.5, 1.2)], W)
-    sk2 = Row("sinks", "n", "vss", [Island("vss", [gn, fp, fn, gp, gn, fp, fn, gp], 12.5, 1.2)], W)
+    sk1 = Row("sinks", "n", "vss", [Island("vss", [gp, fn, fp, gn, gp, fn, fp, gn], 15.96, 1.8)], W)
+    sk2 = Row("sinks", "n", "vss", [Island("vss", [gn, fp, fn, gp, gn, fp, fn, gp], 15.96, 1.8)], W)
 
     groups = [[cn, nb2, nb1, sk2, sk1, nc2, nc1], [pair2, pair1], [tail, cas2, cas1, src, bp2, bp1, cp]]
     rows, y = [], 0.0
@@ -489,7 +489,7 @@ def main():
 
     # output, sense and refresh caps, p side left and n side right as mirror images
     yc = pair1.y0
-    for (tp, bp_, tn, bn_), w in ((("outp", "vss", "outn", "vss"), 15.6), (("vcmfb", "outp", "vcmfb", "outn"), 15.6),
+    for (tp, bp_, tn, bn_), w in ((("outp", "vss", "outn", "vss"), 15.6), (("vcmfb", "outp", "vcmfb", "outn"), 22.2),
                                   (("ap", "bp", "an", "bn"), 14.0)):
         yp_ = cap(tp, bp_, w, w, -side - w, yc)
         yc = cap(tn, bn_, w, w, side, yc)
