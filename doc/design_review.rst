@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan, and the plan was fixed before the first circuit. A second reading of the plan later found two faults in the benches, a review of its layout section found two more (14 and 15), and a review of its model section three (16 to 18). The table keeps every finding with the test or run that covers it now.
+The plan was reviewed before design work by readers who had only the specification and the plan, and the plan was fixed before the first circuit. A second reading of the plan later found two faults in the benches, a review of its layout section found two more (14 and 15), a review of its model section three (16 to 18), and a review of the work after sign-off four on the margin (19 to 22). The table keeps every finding with the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,23 @@ The plan was reviewed before design work by readers who had only the specificati
      - moderate
      - The fault ``boost_pfet_bulk`` is caught by an own check, ``make check-switch``, which runs the switch at each corner and holds the model's switch step alone to the switch's share of the SFDR budget, 72 dB. ``doc/model.md`` gives the model's and the transistors' SFDR with and without the fault.
      - the fault's entry in ``signoff/sampler.toml``
+   * - 19
+     - The margin recipe widened the pair at L = 0.5 um for 1.9 times gm1. The pair's gate then takes Cin from 0.39 to about 0.69 pF and beta from 0.72 to about 0.60, so beta gm1 / CL,eff rises only 1.06 times, and settle_30ns (about 0.13 % at ss_hot) and the noise (about 229 uV) both miss their targets.
+     - serious
+     - gm1 is raised at a smaller gate area: the pair is 144/0.35 (50 um\ :sup:`2`), twice the old w/l, so its gm/ID holds at 12.3 at 126 uA while beta rises from 0.72 to 0.76 at tt. The size comments of ``circuits/ota.spice`` give beta, CL,eff, gm1, the excess factor and the time constant, each checked against the settle and noise benches.
+     - rows settle_30ns and settle_30ns_margin at every corner, noise_margin at 100 C
+   * - 20
+     - Power with two channels. An OTA at 1.9 times the old current draws about 1.44 mW, and two channels about 3.15 mW against the specification's 2.5 mW.
+     - serious
+     - One channel is held to 1.25 mW. The OTA's current rose by 1.27 times through its own mirror ratios with ``iref`` at 20 uA, and the output branches fell from 1.33 to 1.06 times the half tail, so more of the current reaches the pair. The two-channel power row comes with the two-channel sampler.
+     - row power_margin at tt
+   * - 21
+     - The plan's excess-noise ratios (1.8 and 1.0) disagreed with the sizes (2.6 and 1.3, n about 4.9), and the sinks' gm/ID was named as no lever at ss, 1.62 V, 100 C.
+     - minor
+     - The per-device noise summary of the hold configuration measured the shares: the sinks gave 64 % of the variance, the sources 12 %, the pair and the NMOS cascodes about 10 % each. The sinks went from L = 1.2 to 1.8 um at their width, which lowers their gm/ID to 12.6 with a saturation voltage of 0.15 V at 100 C, and took the noise at ff_cold from 213 to 208 uV with the gain at ss_hot at 62.7 dB (``doc/notes/hold_noise_sinks.md``).
+     - rows noise_margin and ota_gain at ss_hot
+   * - 22
+     - A held error of 0.05 % cannot be reached by shielding alone, because finite gain already gives 0.028 to 0.038 % and each fF of summing-node coupling about 0.05 %.
+     - serious
+     - The target is 0.07 %. The summing-node port lines run between two vss lines and the output trunks stay out of the pair rows, which takes the coupling from each summing node to its own output from 1.74 fF to 0.013 fF (``doc/notes/summing_node_shield.md``); gain over the swing is the second lever.
+     - row function_margin at every corner
