@@ -132,11 +132,11 @@ def test_charge_gain():
 def hold_record(path, slew, tau, delay, gain_ota=2000.0, cm=0.0, short=False):
     """Clock, outputs and summing nodes of the hold deck, each hold slewing then settling."""
     vdd = 1.8
-    plain = [50e-9 + 100e-9 * k for k in range(6)]
-    stretched = [650e-9 + 300e-9 * k for k in range(13)]
+    plain = [50e-9 + 100e-9 * k for k in range(12)]
+    stretched = [1250e-9 + 300e-9 * k for k in range(13)]
     levels = [0.6, -0.6, 0.5, -0.5, 0.4, -0.4, 0.3, -0.3, 0.2, -0.2, 0.1, -0.1, 0.0]
     hold_len = 200e-9 if short else 250e-9
-    t = np.arange(0, 4.5e-6, 0.1e-9)
+    t = np.arange(0, 5.1e-6, 0.1e-9)
     clk = np.full(t.size, vdd)
     out = np.zeros(t.size)
     ph2 = np.zeros(t.size)

@@ -14,7 +14,7 @@ All voltages are differential except where a step works per side.
 | hold, dynamic | from 0 V, slewing at SR until the rest is SR tau, then linear settling with tau, read 40 ns after the hold edge less the delay to `ph2` | SR, tau and the delay from the hold run |
 | noise | a Gaussian of numpy's `default_rng(seed)` | its rms, the noise bench's total of hold and track |
 
-Ron(v), inj(v) and vsum(vout) are least-squares polynomials through the measured levels (degree 4, 5 and 5), and the model refuses a level outside the measured range. The charge gain g = Cs/(Cs + Cc) holds the coupling Cc of each summing node to its own output in the extracted core, about 1.7 fF (design notes Summing-node coupling in the extracted core, and Model gain and sampling instant).
+Ron(v), inj(v) and vsum(vout) are least-squares polynomials through the measured levels (degree 4, 5 and 5), and the model refuses a level outside the measured range. The charge gain g = Cs/(Cs + Cc) holds the coupling Cc of each summing node to its own output in the extracted core, fitted to the hold run. Cc was about 1.7 fF when the model was built and is 0.013 fF in Magic's netlist since the summing-node lines were shielded (design notes Summing-node coupling in the extracted core, Summing-node shield, and Model gain and sampling instant).
 
 ## Block runs
 
