@@ -13,7 +13,7 @@ from .wrdata import read_wrdata
 FULL_SCALE = 1.2
 READ_DELAY = 40e-9
 GAIN_READ_DELAY = 440e-9
-GAIN_WARMUP = 600e-9
+GAIN_WARMUP = 1200e-9
 CM_LIMIT_MV = 20.0
 OFFSET_HOLDS = 4
 # a settled hold moves by under 4 uV at ss 1.62 V 0 C, an unsettled one by mV;

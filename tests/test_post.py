@@ -392,27 +392,27 @@ OTA_LEVELS = [-0.65, -0.55, -0.05, 0.05, 0.55, 0.65]
 
 
 def ota_holds(stop, length=450e-9):
-    """Six 50 ns warm-up holds, then six holds stretched to length, 50 ns of track between."""
-    holds = periodic_holds(50e-9, 6, stop)
-    start = 650e-9
+    """Twelve 50 ns warm-up holds, then six holds stretched to length, 50 ns of track between."""
+    holds = periodic_holds(50e-9, 12, stop)
+    start = 1250e-9
     for _ in range(6):
         holds.append((start, min(start + length, stop)))
         start += length + 50e-9
     return [h for h in holds if h[0] + RAMP < stop]
 
 
-def ota_record(folder, gains_db, cm_errors=(0.0,) * 6, stop=3.6e-6, length=450e-9):
+def ota_record(folder, gains_db, cm_errors=(0.0,) * 6, stop=4.2e-6, length=450e-9):
     t = np.arange(0, stop + STEP / 2, STEP)
     holds = ota_holds(stop, length)
-    out = [0.2, -0.2] * 3 + OTA_LEVELS
+    out = [0.2, -0.2] * 6 + OTA_LEVELS
     # summing node inverted, 0.1 V / gain apart within each pair, 1 mV off centre
     gain = np.repeat(10 ** (np.asarray(gains_db) / 20), 2)
     mid = np.repeat([-0.6, 0.0, 0.6], 2)
-    summing = [1e-3] * 6 + list(1e-3 - (np.array(OTA_LEVELS) - mid) / gain)
+    summing = [1e-3] * 12 + list(1e-3 - (np.array(OTA_LEVELS) - mid) / gain)
     clk = hold_clock(t, holds)
     d = held_output(t, holds, out[:len(holds)])
     s = held_output(t, holds, summing[:len(holds)])
-    cm = 0.9 + held_output(t, holds, [0.0] * 6 + list(cm_errors))
+    cm = 0.9 + held_output(t, holds, [0.0] * 12 + list(cm_errors))
     vocm = np.full_like(t, 0.9)
     vectors = {"v(clk)": clk, "v(outp)": cm + d / 2, "v(outn)": cm - d / 2,
                "v(xdut.sump)": 0.3 + s / 2, "v(xdut.sumn)": 0.3 - s / 2, "v(xdut.vocm)": vocm}
@@ -438,7 +438,7 @@ def test_ota_failures(tmp_path, capsys, monkeypatch):
     assert_fails("ota", tmp_path, capsys, monkeypatch, "more than 20 mV")
 
     # the sixth hold edge falls at the very end of the record
-    ota_record(tmp_path, (62, 70, 65), stop=3150e-9)
+    ota_record(tmp_path, (62, 70, 65), stop=3750e-9)
     assert_fails("ota", tmp_path, capsys, monkeypatch, "5 hold edges")
 
     # holds of 400 ns end before the read
