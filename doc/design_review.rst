@@ -110,12 +110,12 @@ The plan was reviewed before design work by readers who had only the specificati
    * - 20
      - Power with two channels. An OTA at 1.9 times the old current draws about 1.44 mW, and two channels about 3.15 mW against the specification's 2.5 mW.
      - serious
-     - One channel is held to 1.25 mW. The OTA's current rose by 1.27 times through its own mirror ratios with ``iref`` at 20 uA, and the output branches fell from 1.33 to 1.06 times the half tail, so more of the current reaches the pair. The two-channel power row comes with the two-channel sampler.
+     - One channel is held to 1.25 mW. The OTA's currents rose through its own mirror ratios with ``iref`` at 20 uA, the tail to 250 uA, and the output branches fell from 1.33 to 1.06 times the half tail, so more of the current reaches the pair. The power at tt rose from 0.97 to 1.16 mW. The two-channel power row comes with the two-channel sampler.
      - row power_margin at tt
    * - 21
      - The plan's excess-noise ratios (1.8 and 1.0) disagreed with the sizes (2.6 and 1.3, n about 4.9), and the sinks' gm/ID was named as no lever at ss, 1.62 V, 100 C.
      - minor
-     - The per-device noise summary of the hold configuration measured the shares: the sinks gave 64 % of the variance, the sources 12 %, the pair and the NMOS cascodes about 10 % each. The sinks went from L = 1.2 to 1.8 um at their width, which lowers their gm/ID to 12.6 with a saturation voltage of 0.15 V at 100 C, and took the noise at ff_cold from 213 to 208 uV with the gain at ss_hot at 62.7 dB (``doc/notes/hold_noise_sinks.md``).
+     - The per-device noise summary of the hold configuration measured the shares: the sinks gave 64 % of the variance, the sources 12 %, the pair and the NMOS cascodes about 10 % each. The sinks went from L = 1.2 to 1.8 um at their width, which lowers their gm/ID to 12.6 with a saturation voltage of 0.15 V at 100 C, and took the noise at ff_cold from 213 to 208 uV while the ota bench reads 62.8 dB at ss_hot (``doc/notes/hold_noise_sinks.md``).
      - rows noise_margin and ota_gain at ss_hot
    * - 22
      - A held error of 0.05 % cannot be reached by shielding alone, because finite gain already gives 0.028 to 0.038 % and each fF of summing-node coupling about 0.05 %.

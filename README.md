@@ -30,16 +30,16 @@ The bench clock is high in track and low in hold. Its falling edge is the hold e
 | settle_30ns, stretch; settle_30ns_margin (%) | at most 0.1; at most 0.08 | 0.0056 (0.046) | 0.046 (0.192, missed) | 0.022 (0.107, missed) | 0.0013 (0.015) |
 | sfdr (64 samples, 1.1 Vppd, 4.84 MHz, dB) | at least 60 | 105.0 (101.0) | 93.0 (88.8) | 102.3 (97.0) | 109.7 (105.9) |
 | noise; noise_margin, at 100 C (uV rms) | at most 250; at most 225 | 198 (228) | 191 (220) | 191 (220) | 208 (238) |
-| ota_gain (least over the swing, dB) | at least 60 | 67.3 (67.5) | 62.7 (63.3) | 66.8 (66.8) | 67.7 (67.8) |
+| ota_gain (least over the swing, dB) | at least 60 | 67.3 (67.5) | 62.8 (63.3) | 66.7 (66.8) | 67.7 (67.8) |
 | hold_pm (deg) | at least 60 | 81.8 (82.9) | 83.1 (84.1) | 83.3 (84.6) | 80.5 (81.9) |
 | cm_overshoot (%) | at most 10 | 0.96 (0) | 0 (0) | 3.17 (0.30) | 0.93 (0.004) |
 | offset (sigma of 30 samples, mV) | at most 3 | 1.82 (1.53) | | | |
 | power; power_margin (mW) | at most 2.5; at most 1.25 | 1.163 (0.974) | | | |
 | startup, iref on time / 500 ns late (ns) | at most 1000 | 290 / 790 (290 / 790) | 290 / 790 (290 / 790) | 290 / 790 (290 / 790) | 290 / 790 (290 / 690) |
-| model_sfdr (model SFDR against the transistors' on the sfdr record at reltol 1e-6, dB) | at most 3 | MODEL_TT (0.95) | MODEL_SH (0.60) | MODEL_SC (0.35) | MODEL_FC (0.97) |
-| model_sndr, stretch (model alone, 4096 samples with noise at 100 C, dB) | at least 59 | SNDR_TT (64.6) | SNDR_SH (64.9) | | SNDR_FC (64.2) |
+| model_sfdr (model SFDR against the transistors' on the sfdr record at reltol 1e-6, dB) | at most 3 | 0.91 (0.95) | 0.85 (0.60) | 0.01 (0.35) | 0.89 (0.97) |
+| model_sndr, stretch (model alone, 4096 samples with noise at 100 C, dB) | at least 59 | 65.8 (64.6) | 66.1 (64.9) | | 65.4 (64.2) |
 
-Every row is met. The rows after a semicolon are the project's own rows in `signoff/sampler.toml`, held by CI on the same runs as the specification's rows, with margin for the summing-node capacitance that the drawn signal path will add. The OTA was resized for them: the input pair is 144/0.35 (50 um^2) for a larger feedback factor (0.76 at tt in place of 0.72), the tail carries 250 uA with the output branches at 1.06 times the half tail, the folding sinks are at l = 1.8 um, and 0.5 pF of the hold load moved from the output capacitors to the CMFB's sense capacitors (`doc/notes/hold_noise_sinks.md`, `doc/notes/sink_gate_startup.md`). The summing-node lines are shielded, which takes the coupling from each summing node to its own output from 1.74 fF to 0.013 fF (`doc/notes/summing_node_shield.md`) and the held error from 0.137 % to 0.041 % at worst. The offset over 100 fixed-seed samples at tt, run once outside CI (`signoff sim signoff/sampler.toml offset --samples 100`), is 1.74 mV (2.04 mV before the resizing).
+Every row is met. The rows after a semicolon are the project's own rows in `signoff/sampler.toml`, held by CI on the same runs as the specification's rows, with margin for the summing-node capacitance that the drawn signal path will add. The OTA was resized for them: the input pair is 144/0.35 (50 um^2) for a larger feedback factor (0.76 at tt in place of 0.72), the tail carries 250 uA with the output branches at 1.06 times the half tail, the folding sinks are at l = 1.8 um, and 0.5 pF of the hold load moved from the output capacitors to the CMFB's sense capacitors (`doc/notes/hold_noise_sinks.md`, `doc/notes/sink_gate_startup.md`). The summing-node lines are shielded, which takes the coupling from each summing node to its own output from 1.74 fF to 0.013 fF (`doc/notes/summing_node_shield.md`) and the held error from 0.137 % to 0.041 % at worst. The offset over 100 fixed-seed samples at tt, run once outside CI (`signoff sim signoff/sampler.toml offset --samples 100`), is 1.74 mV (2.04 mV before the resizing). Three crossings of the ranges beyond the sign-off corners were run once outside CI on the resized core, and every row held (`doc/crossings.md`).
 
 The extracted core carries 2,881 fF of wiring capacitance (pex figure of `signoff run signoff/ota_core.toml`), of which 22.7 fF sit on each summing node and 194 to 197 fF on each output (summed from Magic's netlist). The noise figure is an estimate, because ngspice has no periodic noise analysis: it adds the .noise of the hold configuration, integrated from 1 kHz to 10 GHz, to the track-phase noise of the charge on the sampling capacitors referred to the output.
 

@@ -66,14 +66,14 @@ The figures are from one `signoff run signoff/sampler.toml` of this tree in CI, 
 | settle_30ns, stretch; settle_30ns_margin | the same, 30 ns after the hold edge (%) | at most 0.1; at most 0.08 | 0.0056 (0.046) | 0.046 (0.192) | 0.022 (0.107) | 0.0013 (0.015) |
 | sfdr | 64-sample coherent record at 4.84 MHz, 1.1 V peak-to-peak differential (dB) | at least 60 | 105.0 (101.0) | 93.0 (88.8) | 102.3 (97.0) | 109.7 (105.9) |
 | noise; noise_margin | total differential output noise at 100 C (uV rms) | at most 250; at most 225 | 198 (228) | 191 (220) | 191 (220) | 208 (238) |
-| ota_gain | OTA open-loop gain, least over the output swing, in the clocked sampler (dB) | at least 60 | 67.3 (67.5) | 62.7 (63.3) | 66.8 (66.8) | 67.7 (67.8) |
+| ota_gain | OTA open-loop gain, least over the output swing, in the clocked sampler (dB) | at least 60 | 67.3 (67.5) | 62.8 (63.3) | 66.7 (66.8) | 67.7 (67.8) |
 | hold_pm | phase margin of the hold loop (deg) | at least 60 | 81.8 (82.9) | 83.1 (84.1) | 83.3 (84.6) | 80.5 (81.9) |
 | cm_overshoot | output common-mode step, overshoot (%) | at most 10 | 0.96 (0) | 0 (0) | 3.17 (0.30) | 0.93 (0.004) |
 | offset | input-referred offset with charge injection, sigma of 30 fixed-seed mismatch samples (mV) | at most 3 | 1.82 (1.53) | | | |
 | power; power_margin | supply power with the reference current (mW) | at most 2.5; at most 1.25 | 1.163 (0.974) | | | |
 | startup | ready time after the supply ramp, `iref` on time / 500 ns late (ns) | at most 1000 | 290 / 790 (290 / 790) | 290 / 790 (290 / 790) | 290 / 790 (290 / 790) | 290 / 790 (290 / 690) |
-| model_sfdr | model SFDR against the transistors' on the sfdr record at reltol 1e-6 (dB) | at most 3 | MODEL_TT (0.95) | MODEL_SH (0.60) | MODEL_SC (0.35) | MODEL_FC (0.97) |
-| model_sndr, stretch | model SNDR of a 4096-sample record with noise at 100 C (dB) | at least 59 | SNDR_TT (64.6) | SNDR_SH (64.9) | | SNDR_FC (64.2) |
+| model_sfdr | model SFDR against the transistors' on the sfdr record at reltol 1e-6 (dB) | at most 3 | 0.91 (0.95) | 0.85 (0.60) | 0.01 (0.35) | 0.89 (0.97) |
+| model_sndr, stretch | model SNDR of a 4096-sample record with noise at 100 C (dB) | at least 59 | 65.8 (64.6) | 66.1 (64.9) | | 65.4 (64.2) |
 
 The function and function_tt rows read the same bench, and function_tt is judged at tt alone. The noise rows run at 100 C at every corner, so ss_hot and ss_cold differ only in name there, and model_sndr runs at 100 C at tt, ss_hot and ff_cold only. Offset and power are judged at tt only. The noise figure is an estimate (see Noise). The open-loop gain of `ota_core` alone on its extracted layout, held by a bench servo at each output level, is the row ota_gain of `signoff run signoff/ota_core.toml`: 67.4 dB at tt, 63.2 at ss_hot, 66.9 at ss_cold and 67.5 at ff_cold, against the same 60 dB.
 
@@ -85,8 +85,8 @@ The Python model (document Model of the sampler) follows one held sample through
 
 | SFDR (dB) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| transistors, sfdr record at reltol 1e-6 | 101.41 | 88.86 | 97.36 | 107.78 |
-| model, same record | 102.36 | 89.46 | 97.71 | 108.75 |
+| transistors, sfdr record at reltol 1e-6 | 105.29 | 92.94 | 102.41 | 110.04 |
+| model, same record | 106.19 | 93.78 | 102.39 | 110.92 |
 
 ## Power
 
@@ -145,5 +145,5 @@ The layout of `ota_core`, drawn by `make layout`. It covers 37,355 um^2, the fig
 - The model leaves out the static offset, memory between samples and even-order settling errors, and its sampling instant differed from the transistors' by 46 to 69 ps on the core before its resizing (document Model of the sampler, section What the model leaves out).
 - The device voltages at 1.98 V were not judged against the kit's reliability limits. The boosted gates and the doubler nodes rise above vdd by design, and the clock generator's delay node overshoots both rails, which puts 2.26 V across two of its devices, above the 1.98 V supply.
 - Only a 10 MS/s clock with a 50 % duty cycle was run, apart from one hold stretched to 1 us in the settle bench, and only a 1 us supply ramp in the startup row.
-- The sign-off corners pair slow process with high resistance and capacitance and fast process with low. Three further crossings were run once on the schematic before the core was drawn (Crossings of the ranges), and were not repeated on the resized core. Fast process at 1.98 V and 100 C was run only in the device-voltage runs.
+- The sign-off corners pair slow process with high resistance and capacitance and fast process with low. Three further crossings were run once outside CI on the resized extracted core (Crossings of the ranges), where the held error (0.054 %) and the gain (62.0 dB) are worst at ff, 1.62 V, 100 C with res and cap low. Fast process at 1.98 V and 100 C was run only in the device-voltage runs.
 - The pins are core-level nets. The IP contains no ESD protection and no pad drivers.

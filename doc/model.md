@@ -36,33 +36,33 @@ The figures are from `signoff sim` of the benches `model` and `model_long` at ea
 
 | figure (dB) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| transistors' SFDR, sfdr record at reltol 1e-6 | 101.41 | 88.86 | 97.36 | 107.78 |
-| model's SFDR, same record | 102.36 | 89.46 | 97.71 | 108.75 |
-| model_sfdr, difference (at most 3) | 0.95 | 0.60 | 0.35 | 0.97 |
-| model_sndr, 4096 samples with noise at 100 C (stretch, at least 59) | 64.6 | 64.9 | 64.9 | 64.2 |
+| transistors' SFDR, sfdr record at reltol 1e-6 | 105.29 | 92.94 | 102.41 | 110.04 |
+| model's SFDR, same record | 106.19 | 93.78 | 102.39 | 110.92 |
+| model_sfdr, difference (at most 3) | 0.91 | 0.85 | 0.01 | 0.89 |
+| model_sndr, 4096 samples with noise at 100 C (stretch, at least 59) | 65.8 | 66.1 | | 65.4 |
 
-Apart from DC and the fundamental, the model's held samples lie 0.28 uV rms (ff_cold) to 1.22 uV rms (ss_hot) from the transistors'. The fitted settling misses the hold run's reads at 40 ns by 0.06 to 0.64 uV rms, and the static step its settled levels by 0.18 to 1.15 uV rms.
+model_sndr runs at tt, ss_hot and ff_cold only, because at 100 C ss_cold is the same simulation as ss_hot. Apart from DC and the fundamental, the model's held samples lie 0.15 uV rms (ff_cold) to 1.65 uV rms (ss_cold) from the transistors'. The fitted settling misses the hold run's reads at 40 ns by 0.07 to 0.37 uV rms, and the static step its settled levels by 0.08 to 1.46 uV rms.
 
 ## Split of the static and the settling parts
 
-The settling residual 40 ns after the hold edge depends on the sample's level alone, because every hold starts from the reset output, so it adds to the third harmonic of the static transfer. `model/decks/split.sp` is the sfdr record with every hold stretched to 450 ns and the input at 0.96875 MHz, so that consecutive samples still advance by 31/64 of a cycle. `python3 -m model.bench split` runs it at reltol 1e-6 with the block runs and reads both records at 40 ns and at 440 ns. It was run once, outside CI, at ss_hot, where the residual is largest, with `signoff sim` on a copy of `signoff/sampler.toml` whose `model` bench runs that command (extracted core).
+The settling residual 40 ns after the hold edge depends on the sample's level alone, because every hold starts from the reset output, so it adds to the third harmonic of the static transfer. `model/decks/split.sp` is the sfdr record with every hold stretched to 450 ns and the input at 0.96875 MHz, so that consecutive samples still advance by 31/64 of a cycle. `python3 -m model.bench split` runs it at reltol 1e-6 with the block runs and reads both records at 40 ns and at 440 ns. It was run once, outside CI, at ss_hot, where the residual is largest, with `signoff sim` on a copy of `signoff/sampler.toml` whose `model` bench runs that command (extracted core, resized).
 
 | SFDR at ss_hot (dB) | transistors | model |
 |---|---|---|
-| read at 440 ns, static part | 94.24 | 95.56 |
-| read at 40 ns, static and settling | 88.81 | 89.46 |
+| read at 440 ns, static part | 94.39 | 95.21 |
+| read at 40 ns, static and settling | 93.25 | 93.78 |
 
-The settling residual costs the transistors 5.4 dB and the model 6.1 dB, and each part lies within 1.3 dB of the transistors.
+The settling residual costs the transistors 1.1 dB and the model 1.4 dB, and each part lies within 0.9 dB of the transistors. Before the resizing, whose time constant at ss_hot was 4.0 ns in place of 3.3 ns, the residual cost 5.4 and 6.1 dB.
 
 ## Comparison at another input
 
-`tests/cases/model_compare.sp` is the sfdr record at an input that no bench runs: bin 13 of 64 (2.03125 MHz) at 1.0 V peak-to-peak differential. `python3 -m model.bench compare tests/cases/model_compare.sp` runs it at reltol 1e-6 beside the block runs and the model on the same record. It was run once, outside CI, at ss_hot with `signoff sim` on a copy of `signoff/sampler.toml` whose `model` bench runs that command (extracted core). The case stays listed whether or not it meets the 3 dB of model_sfdr.
+`tests/cases/model_compare.sp` is the sfdr record at an input that no bench runs: bin 13 of 64 (2.03125 MHz) at 1.0 V peak-to-peak differential. `python3 -m model.bench compare tests/cases/model_compare.sp` runs it at reltol 1e-6 beside the block runs and the model on the same record. It was run once, outside CI, at ss_hot with `signoff sim` on a copy of `signoff/sampler.toml` whose `model` bench runs that command (extracted core, resized). The case stays listed whether or not it meets the 3 dB of model_sfdr.
 
 | SFDR at ss_hot, bin 13, 1.0 Vppd (dB) | figure |
 |---|---|
-| transistors | 91.19 |
-| model | 92.21 |
-| difference, met against 3 dB | 1.02 |
+| transistors | 95.76 |
+| model | 96.49 |
+| difference, met against 3 dB | 0.73 |
 
 ## Planted fault
 
@@ -74,15 +74,15 @@ The model and the transistors move together on the faulted copy, so model_sfdr i
 |---|---|---|
 | Ron over 0.55 to 1.25 V (ohm), switch run | 33.2 to 37.5 | 33.6 to 371.6 |
 | switch step alone, `make check-switch` | 129.8 | 70.5 |
-| transistors' SFDR, sfdr record at reltol 1e-6 | 88.86 | 81.36 |
-| model's SFDR, same record | 89.46 | 68.64 |
+| transistors' SFDR, sfdr record at reltol 1e-6 | 92.94 | 79.70 |
+| model's SFDR, same record | 93.78 | 68.77 |
 
-At the other corners the switch step reads 128.2, 135.2 and 129.3 dB without the fault (tt, ss_cold, ff_cold) and 89.3, 81.5 and 110.3 dB with it. The figures with the fault are from `signoff sim` of the model bench at ss_hot in a patched copy of this tree and from `make check-switch` there. On the faulted copy the model misses the transistors by 12.7 dB, and its fits no longer describe the hold run: the settled levels lie 55 uV rms off the static step and the reads at 40 ns 106 uV rms off the settling fit. The leak acts over time, so the run's 250 ns holds most likely no longer stand for the record's 50 ns holds; no run has checked that.
+At the other corners the switch step reads 128.2, 135.2 and 129.3 dB without the fault (tt, ss_cold, ff_cold) and 89.3, 81.5 and 110.3 dB with it. The figures with the fault are from `signoff sim` of the model bench at ss_hot in a patched copy of this tree and from `make check-switch` there. On the faulted copy the model misses the transistors by 10.9 dB, and its fits no longer describe the hold run: the settled levels lie 55 uV rms off the static step and the reads at 40 ns 93 uV rms off the settling fit. The leak acts over time, so the run's 250 ns holds most likely no longer stand for the record's 50 ns holds; no run has checked that.
 
 ## What the model leaves out
 
 - The static offset of the hold run, about 2 uV, which sets no spur.
-- The OTA's input capacitance in the network run, whose ideal OTA has none. In the sampler the pair's gates also load each top plate, and their current through the top-plate switch adds an estimated Ron Cin of about 40 ps to the lag, so that the plates hold the input of an earlier instant. On the 64-sample record the transistors hold the input 46 ps earlier than the model at tt and 69 ps earlier at ss_hot (the model runs of the results table); no run has checked the cause. A phase shift of the whole record sets no spur.
+- The OTA's input capacitance in the network run, whose ideal OTA has none. In the sampler the pair's gates also load each top plate, and their current through the top-plate switch adds an estimated Ron Cin of about 40 ps to the lag, so that the plates hold the input of an earlier instant. On the 64-sample record of the core before its resizing the transistors held the input 46 ps earlier than the model at tt and 69 ps earlier at ss_hot; this was not measured again on the resized core, and no run has checked the cause. A phase shift of the whole record sets no spur.
 - Memory from one sample to the next. The network and hold runs alternate the sign of their levels as consecutive samples of the record nearly do, so that the memory enters their curves as it enters the record.
 - Even-order errors of the settling: the model's slewing and settling are odd in the level.
 - Noise in the record that model_sfdr compares: the transistor transient has none, so the model adds none there.
