@@ -50,7 +50,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - 8
      - Thirty offset samples, the model's records and the faults take about 115 CPU-minutes on schematics.
      - moderate
-     - Offset samples are four holds from .ic each, read at the fourth once the third and fourth agree. The CI duration is recorded at each landing.
+     - Offset samples are four holds from .ic each, read at the fourth once the third and fourth agree. The CI duration is recorded at each landing. With the OTA resized for margin, CI on a clean clone took 567 s and 3,739 CPU-seconds on 8 cores.
      - CI duration
    * - 9
      - A time constant of 4.5 ns needs beta GBW of 35 MHz, not 40 MHz.
@@ -85,7 +85,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - 15
      - The CI time counted no extracted fingers. About 150 of them, four transistor records at reltol 1e-6 and the model's block runs bring CI to 4,700 to 5,800 CPU-seconds.
      - moderate
-     - The sampler benches simulate Magic's netlist with each device's fingers merged (49 transistors, 5 of them dummies, in place of 251 fingers), which keeps every extracted capacitor; the function bench at tt read 0.123129 % on it and 0.123125 % on the per-finger netlist. With the extracted core and before the model, two CI runs on 8 cores took 1,563 s (8,780 CPU-seconds) and 858 s (5,097 CPU-seconds), with identical figures. The CI duration is recorded at each landing.
+     - The sampler benches simulate Magic's netlist with each device's fingers merged (49 transistors, 5 of them dummies, in place of 251 fingers), which keeps every extracted capacitor; the function bench at tt read 0.123129 % on it and 0.123125 % on the per-finger netlist. With the extracted core and before the model, two CI runs on 8 cores took 1,563 s (8,780 CPU-seconds) and 858 s (5,097 CPU-seconds), with identical figures. The CI duration is recorded at each landing. With the OTA resized for margin, CI on a clean clone took 567 s and 3,739 CPU-seconds on 8 cores.
      - CI duration
    * - 16
      - The model took only the static transfer as the source of the spur. Every hold starts from the reset output, so the settling residual 40 ns after the hold edge also depends on the sample's level alone. At ss_hot it is larger than the spur and moves by 2.7 times for 10 % of tau, so a tau taken from the loop crossover misses model_sfdr by 3.4 to 8.4 dB there.
