@@ -19,7 +19,7 @@ vinn inns 0 0.9
 rinp inps inp 50
 rinn inns inn 50
 
-* equal kicks of 0.8 V through 0.25 pF, about 65 mV of common mode on each output
+* equal kicks of 0.8 V through 0.25 pF, 66 to 76 mV of common mode on each output
 vkick kick 0 pwl(0 0 265n 0 265.2n 0.8 315n 0.8 315.2n 0)
 ckickp kick outp 0.25p
 ckickn kick outn 0.25p
