@@ -1,10 +1,15 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
 CONFIG := signoff/sampler.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
 PLOTS := settle gain noise spectrum
+# ngspice runs at once in the sweeps outside CI, one thread each
+JOBS := 2
 
-.PHONY: sim test check-switch layout extract plots $(PLOTS:%=plot-%) stress signoff sizing clean
+.PHONY: sim test check-switch layout extract plots $(PLOTS:%=plot-%) stress mismatch signoff sizing clean
 
 sim: extract
 	signoff sim $(CONFIG) function --corner tt
@@ -55,9 +60,17 @@ plot-spectrum:
 	signoff sim $(CONFIG) model --corner ss_hot -j 1 --out build/plots/model
 	$(PYTHON) doc/plots.py spectrum
 
-# worst voltage across each device at 1.98 V, sampler with the extracted core; two runs at once
-stress:
-	python3 doc/stress.py
+# the stress bench at 1.98 V, 0 and 100 C, every process with res and cap low and high
+stress: extract
+	python3 benches/crossings.py build/stress/stress.toml stress --vdd 1.98 --temps 0,100
+	signoff sim build/stress/stress.toml stress -j $(JOBS) --out build/stress/runs | tee build/stress/stress.log
+
+# fixed-seed mismatch samples of the spectrum, the held error and the offset
+mismatch: extract
+	mkdir -p build/mismatch
+	signoff sim $(CONFIG) sfdr --corner ss_hot,tt --samples 10 -j $(JOBS) --out build/mismatch/sfdr | tee build/mismatch/sfdr.log
+	signoff sim $(CONFIG) function --corner ss_hot --samples 10 -j $(JOBS) --out build/mismatch/function | tee build/mismatch/function.log
+	signoff sim $(CONFIG) offset --corner tt --samples 100 -j $(JOBS) --out build/mismatch/offset | tee build/mismatch/offset.log
 
 signoff: extract
 	signoff run $(CONFIG)

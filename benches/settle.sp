@@ -26,11 +26,12 @@ rinn inns inn 50
 
 .control
 set num_threads=1
-save v(clk) v(outp) v(outn)
+save v(clk) v(outp) v(outn) v(xdut.ph2) v(xdut.xswfp.g)
 tran 0.1n 2.3u
+let flip_vgs = v(xdut.xswfp.g) - v(outp)
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt v(clk) v(outp) v(outn)
+wrdata settle.txt v(clk) v(outp) v(outn) v(xdut.ph2) flip_vgs
 .endc
 
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan, and the plan was fixed before the first circuit. A second reading of the plan later found two faults in the benches, a review of its layout section found two more (14 and 15), a review of its model section three (16 to 18), and a review of the work after sign-off four on the margin (19 to 22). The table keeps every finding with the test or run that covers it now.
+The plan was reviewed before design work by readers who had only the specification and the plan, and the plan was fixed before the first circuit. A second reading of the plan later found two faults in the benches, a review of its layout section found two more (14 and 15), a review of its model section three (16 to 18), a review of the work after sign-off four on the margin (19 to 22), and reviews of the work orders and of the margin landing eight on CI's cost, device voltages and mismatch (23 to 30). The table keeps every finding with the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,43 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - The target is 0.07 %. The summing-node port lines run between two vss lines and the output trunks stay out of the pair rows, which takes the coupling from each summing node to its own output from 1.74 fF to 0.013 fF (``doc/notes/summing_node_shield.md``); gain over the swing is the second lever.
      - row function_margin at every corner
+   * - 23
+     - CI time. Interleaved records at four corners, a two-channel mismatch run, per-channel benches, the drawn cells' configurations and slower extracted benches would take CI to 42 to 55 minutes.
+     - moderate
+     - Mismatch runs whose figures are only reported are make targets outside CI: ``make mismatch`` (the sfdr record with 10 samples at ss_hot and tt, the function bench with 10 samples at ss_hot, the offset over 100 samples at tt) and ``make stress`` (the stress bench at 20 crossings). CI runs the stress row at two corners and two temperatures and the settling row with mismatch at ss_hot alone.
+     - CI's duration and cost at each landing
+   * - 24
+     - A device-voltage row of 2.0 V fails on ``xmk`` (2.04 V, ``bot`` kicked below vss), which a mend of ``d1`` alone does not touch, and 20 mV above a 1.98 V supply breaks on any ordinary edge.
+     - moderate
+     - The row device_voltage allows 2.03 V, the supply plus 50 mV, with the kit's 1.95 V range stated in the datasheet, and runs at ff_cold and ss_cold at 0 C and 100 C. ``xmb3`` holds ``bot`` from the enable edge (``doc/notes/bootstrap_bot_dip.md``).
+     - row device_voltage
+   * - 25
+     - The CI ledger counted CPU-seconds from machines that differ threefold in speed, so a CPU-second bound would pass any growth on a fast machine and fail on a slow one.
+     - serious
+     - CI's cost is its CPU-seconds over those of the fixed ngspice run ``yardstick`` on the same machine, within 400. The README gives CI's real time, CPU-seconds and yardsticks.
+     - CI's cost at each landing
+   * - 26
+     - The sinks' gm/ID had been dropped as a noise lever with n near 4.9, while ngspice's per-device summary gives n near 7, two thirds of the hold variance in the sinks.
+     - minor
+     - The datasheet's noise section gives the measured split of the hold variance by device group, and the sinks at l = 1.8 um are that lever (row 21).
+     - row noise_margin
+   * - 27
+     - Mismatch had run only on the offset. Eight fixed-seed samples at ss_hot moved settle_30ns from 0.046 % to as much as 0.059 % and the held error to 0.26 %, most of it the offset.
+     - moderate
+     - The row settle_30ns_mismatch holds every one of 10 fixed-seed samples at ss_hot to 0.08 %. The function post fits held against sampled levels and prints the offset and the gain error apart from the worst error. ``make mismatch`` records the spread of the spectrum, the held error and the offset in the datasheet.
+     - row settle_30ns_mismatch, ``make mismatch``
+   * - 28
+     - The stress measurement judged steady clocking only. A 1 us supply ramp with ``clk`` held high and the first hold edge 200 ns later overstresses the doubler, because a held clock leaves its capacitors and the boost capacitor empty.
+     - serious
+     - The stress bench starts with that ramp and held clock and its post judges every instant after the ramp. It found the recharge device ``xmt`` worse than the doubler, 2.53 V against 2.44 V, and ``xmpr`` at 2.19 V at every turn-off at ss, 0 C. Local plate drivers, a diode on ``a`` and ``xmh`` on the gate discharge mend them (``doc/notes/doubler_start.md``, ``gate_discharge_turnoff.md``).
+     - row device_voltage, ``make stress``
+   * - 29
+     - ``ph2`` rises only after ``ph1`` falls, and ``ph1`` comes through ``d1``. Loading ``d1`` until its kick is small delays ``ph2`` by about 1.7 ns at ss_hot and breaks the settle_30ns rows with mismatch; a slower flip-switch turn-on does the same.
+     - moderate
+     - The ph1 delay and the non-overlap inverters are current-starved with minimum switches on their outputs (``doc/notes/clock_d1_kick.md``). The settle post prints both delays: at ss_hot the hold edge to ``ph2`` went from 1.670 to 1.819 ns and to the flip switches' turn-on from 1.983 to 2.183 ns, of which 0.06 ns is the switch's own mend.
+     - rows settle_30ns, settle_30ns_margin and settle_30ns_mismatch at ss_hot
+   * - 30
+     - ``bot`` dips below vss at turn-on, not at turn-off, and ff is not the worst process at 1.98 V: ``d1`` peaks at fs and ``bot`` dips 101 mV there. A mend aimed at turn-off or judged at ff alone would leave the overstress.
+     - moderate
+     - The mend acts at turn-on and is sized with 48 fF on ``bot`` for the drawn plate (dip 9.6 mV). ``make stress`` runs tt, ss, sf, fs and ff with res and cap low and high at 0 C and 100 C, and the datasheet records its table.
+     - row device_voltage, ``make stress``

@@ -118,7 +118,7 @@ def settle(out, png, corner="ss_hot"):
     folder = run_folder(out, "settle", corner, "settle.txt")
     vdd = deck_setting(folder, "vdd")
     checked(post.settle, folder, vdd)
-    t, v = read_wrdata(folder / "settle.txt", ["clk", "outp", "outn"], single_scale=True, header=True)
+    t, v = read_wrdata(folder / "settle.txt", post.SETTLE_COLUMNS, single_scale=True, header=True)
     edges = hold_edges(t, v["clk"], vdd / 2)
     rises = hold_edges(t, v["clk"], vdd / 2, falling=False)
     long_holds = [e for e in edges if not np.any((rises > e) & (rises < e + 500e-9))]

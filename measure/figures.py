@@ -32,6 +32,16 @@ def hold_edges(t, clk, threshold, falling=True):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
+def first_crossing(t, v, threshold, start, stop, falling=False):
+    """First crossing of threshold in one direction between start and stop."""
+    crossings = hold_edges(t, v, threshold, falling)
+    inside = crossings[(crossings > start) & (crossings < stop)]
+    if inside.size == 0:
+        kind = "falling" if falling else "rising"
+        raise ValueError(f"no {kind} crossing of {threshold} V between {start:.6g} and {stop:.6g} s")
+    return float(inside[0])
+
+
 def held_samples(t, v, edges, delay):
     """v at each edge + delay, linearly interpolated."""
     t = vector("t", t, 2)
@@ -123,6 +133,17 @@ def worst_error_pct(held, expected, full_scale):
     same_length(held=h, expected=e)
     fs = positive("full_scale", full_scale)
     return _worst((h - e) / fs * 100.0)
+
+
+def gain_offset(held, sampled):
+    """Gain error g and offset of the least-squares line held = (1 + g) sampled + offset."""
+    h = vector("held", held, 2)
+    s = vector("sampled", sampled, 2)
+    same_length(held=h, sampled=s)
+    if np.ptp(s) == 0:
+        raise ValueError("sampled levels are all equal; no line to fit")
+    slope, offset = np.polyfit(s, h, 1)
+    return float(slope - 1.0), float(offset)
 
 
 def ready_time(sample_times, held, expected, full_scale, tol_pct=1.0, t0=0.0):

@@ -6,7 +6,8 @@ import numpy as np
 
 from .checks import positive
 from .loop import gain_at_level, loop_gain, phase_margin_deg
-from .figures import NotReady, held_samples, hold_edges, ready_time, settle_error_pct, worst_error_pct
+from .figures import (NotReady, first_crossing, gain_offset, held_samples, hold_edges, ready_time,
+                      settle_error_pct, worst_error_pct)
 from .post_sfdr import sfdr_from_file
 from .wrdata import read_wrdata
 
@@ -22,6 +23,7 @@ OFFSET_SETTLED_MV = 0.05
 SWING = 0.6
 LEVEL_TOL = 5e-3
 FLAT_DEG = 3.0
+SETTLE_COLUMNS = ["clk", "outp", "outn", "ph2", "flip_vgs"]
 
 
 def _run_dir():
@@ -49,7 +51,11 @@ def _cm_check(cm_mv):
 
 
 def function(folder, vdd):
-    """Worst held error over the dc levels, 40 ns after each hold edge."""
+    """Worst held error over the dc levels, 40 ns after each hold edge.
+
+    The offset and gain error are those of the least-squares line
+    held = (1 + g) sampled + offset.
+    """
     t, v = _record(folder, "function.txt", ["clk", "outp", "outn", "inps", "inns"])
     edges = hold_edges(t, v["clk"], vdd / 2)
     edges = edges[edges > 200e-9]
@@ -62,12 +68,18 @@ def function(folder, vdd):
     held = held_samples(t, v["outp"] - v["outn"], edges, READ_DELAY)
     lines = [f"held {h * 1e3:9.3f} mV for {e * 1e3:9.3f} mV" for h, e in zip(held, expected)]
     error, _ = worst_error_pct(held, expected, FULL_SCALE)
-    return lines, {"error_pct": error}
+    g, offset = gain_offset(held, expected)
+    return lines, {"error_pct": error, "offset_mv": offset * 1e3, "gain_error_pct": g * 100.0}
 
 
 def settle(folder, vdd):
-    """Error 30 ns and 40 ns after each stretched hold edge, against the value after 1 us."""
-    t, v = _record(folder, "settle.txt", ["clk", "outp", "outn"])
+    """Error 30 ns and 40 ns after each stretched hold edge, against the value after 1 us.
+
+    At the first stretched hold, the delays from the hold edge (clk falling
+    through vdd/2) to ph2 rising and to the flip switch's gate drive
+    flip_vgs = v(g) - v(outp) rising, both through vdd/2.
+    """
+    t, v = _record(folder, "settle.txt", SETTLE_COLUMNS)
     edges = hold_edges(t, v["clk"], vdd / 2)
     rises = hold_edges(t, v["clk"], vdd / 2, falling=False)
     long_holds = [e for e in edges if not np.any((rises > e) & (rises < e + 500e-9))]
@@ -85,6 +97,14 @@ def settle(folder, vdd):
         figures[name] = error
         lines.append(f"{delay * 1e9:.0f} ns: {at[0] * 1e3:.3f} and {at[1] * 1e3:.3f} mV, "
                      f"finals {final[0] * 1e3:.3f} and {final[1] * 1e3:.3f} mV")
+    edge = long_holds[0]
+    end = rises[rises > edge][0]
+    ph2 = first_crossing(t, v["ph2"], vdd / 2, edge, end) - edge
+    flip = first_crossing(t, v["flip_vgs"], vdd / 2, edge, end) - edge
+    figures["ph2_delay_ns"] = ph2 * 1e9
+    figures["flip_on_ns"] = flip * 1e9
+    lines.append(f"hold edge at {edge * 1e9:.3f} ns: ph2 rises after {ph2 * 1e9:.3f} ns, "
+                 f"flip switches on after {flip * 1e9:.3f} ns")
     return lines, figures
 
 

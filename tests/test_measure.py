@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import (NotReady, combine_injections, gain_at_level, held_samples, hold_edges,
-                     loop_gain, min_gain_db, phase_margin_deg, read_wrdata, ready_time,
-                     settle_error_pct, sfdr_db, sndr_db, worst_error_pct)
+from measure import (NotReady, combine_injections, first_crossing, gain_at_level, gain_offset,
+                     held_samples, hold_edges, loop_gain, min_gain_db, phase_margin_deg,
+                     read_wrdata, ready_time, settle_error_pct, sfdr_db, sndr_db, worst_error_pct)
 from measure.post_sfdr import main as post_sfdr_main
 from measure.wrdata import vector_name
 
@@ -171,6 +171,16 @@ def test_hold_edges_errors():
         hold_edges(t, np.where(t > 1e-7, np.nan, clk), 0.9)
 
 
+def test_first_crossing_in_window():
+    t, clk = clock()
+    assert first_crossing(t, clk, 0.9, 60e-9, 250e-9) == pytest.approx(100e-9, abs=1e-15)
+    assert first_crossing(t, clk, 0.9, 60e-9, 250e-9, falling=True) == pytest.approx(150e-9, abs=1e-15)
+    with pytest.raises(ValueError, match="no rising crossing of 0.9 V between"):
+        first_crossing(t, clk, 0.9, 110e-9, 190e-9)
+    with pytest.raises(ValueError, match="no rising crossing"):
+        first_crossing(t, -clk, 0.9, 0.0, 500e-9)
+
+
 def test_held_samples_interpolates():
     t = np.linspace(0, 1e-6, 11)
     v = 2e6 * t + 1
@@ -301,6 +311,26 @@ def test_worst_error_first_and_last(order):
         worst_error_pct(held[:2], expected, 1.2)
     with pytest.raises(ValueError, match="full_scale"):
         worst_error_pct(held, expected, 0)
+
+
+@pytest.mark.parametrize("g,offset", [(2e-3, 1.5e-3), (-2e-3, -1.5e-3)])
+def test_gain_offset_known_line(g, offset):
+    sampled = np.array([-0.6, -0.3, 0.0, 0.3, 0.6, 0.45])
+    held = (1 + g) * sampled + offset
+    assert gain_offset(held, sampled) == pytest.approx((g, offset), abs=1e-12)
+    # a 3 mV bow at zero of three levels lifts the line by a third of it
+    assert gain_offset([-0.6, 3e-3, 0.6], [-0.6, 0.0, 0.6]) == pytest.approx((0.0, 1e-3), abs=1e-12)
+
+
+def test_gain_offset_errors():
+    with pytest.raises(ValueError, match="all equal"):
+        gain_offset([0.3, 0.31], [0.3, 0.3])
+    with pytest.raises(ValueError, match="length"):
+        gain_offset([0.3, 0.31, 0.0], [0.3, 0.3])
+    with pytest.raises(ValueError, match="non-finite"):
+        gain_offset([0.3, np.nan], [0.3, -0.3])
+    with pytest.raises(ValueError, match="at least 2"):
+        gain_offset([0.3], [0.3])
 
 
 def test_ready_time():

@@ -131,8 +131,20 @@ def test_function_worst_level(tmp_path, capsys, monkeypatch, order):
     function_record(tmp_path, errors)
     rc, figures, captured = run("function", tmp_path, capsys, monkeypatch)
     assert rc == 0, captured.err
-    assert figures == {"error_pct": pytest.approx(7e-3 / 1.2 * 100, abs=2e-4)}
+    assert set(figures) == {"error_pct", "offset_mv", "gain_error_pct"}
+    assert figures["error_pct"] == pytest.approx(7e-3 / 1.2 * 100, abs=2e-4)
     assert captured.out.count("held") == 18
+
+
+# held = (1 + g) level + offset, with the signs of g and offset in each pairing
+@pytest.mark.parametrize("g,offset", [(2e-3, 1.5e-3), (-2e-3, 1.5e-3), (2e-3, -1.5e-3)])
+def test_function_offset_and_gain_error(tmp_path, capsys, monkeypatch, g, offset):
+    function_record(tmp_path, g * np.array(FUNCTION_LEVELS) + offset)
+    rc, figures, captured = run("function", tmp_path, capsys, monkeypatch)
+    assert rc == 0, captured.err
+    assert figures["offset_mv"] == pytest.approx(offset * 1e3, abs=1e-3)
+    assert figures["gain_error_pct"] == pytest.approx(g * 100, abs=1e-3)
+    assert figures["error_pct"] == pytest.approx((0.6 * abs(g) + abs(offset)) / 1.2 * 100, abs=1e-4)
 
 
 def test_function_reads_40ns_after_the_hold_edge(tmp_path, capsys, monkeypatch):
@@ -194,10 +206,28 @@ def test_function_repeated_scale_is_refused(tmp_path, capsys, monkeypatch):
 SETTLE_HOLDS = [(50e-9, 100e-9), (150e-9, 200e-9), (250e-9, 1250e-9), (1300e-9, 2.3e-6)]
 
 
+def phase(t, holds, rise, fall, low=0.0, high=VDD):
+    """Rising through the midpoint rise after each hold edge, falling fall after each hold's end."""
+    knots, levels = [t[0]], [low]
+    for (start, end), r in zip(holds, np.broadcast_to(rise, len(holds))):
+        for at, before, after in ((start + r, low, high), (end + fall, high, low)):
+            if at + RAMP / 2 < t[-1]:
+                knots += [at - RAMP / 2, at + RAMP / 2]
+                levels += [before, after]
+    knots.append(t[-1])
+    levels.append(levels[-1])
+    return np.interp(t, knots, levels)
+
+
+# ph2 and the gate drive rise later at each hold, so that reading another hold shows
 def settle_record(folder, held=(0.6, -0.6, 0.597, -0.603), tau=(2e-9, 2e-9, 5e-9, 4e-9),
-                  holds=SETTLE_HOLDS, tail=0.0):
+                  holds=SETTLE_HOLDS, tail=0.0, ph2=(1.8e-9, 0.4e-9), flip=(2.2e-9, 0.6e-9)):
     t = np.arange(0, 2.3e-6 + STEP / 2, STEP)
-    return sampler_file(folder / "settle.txt", t, holds, list(held), tau=np.array(tau), tail=tail)
+    later = np.array([-0.6e-9, -0.3e-9, 0.0, 0.5e-9])[:len(holds)]
+    extra = {"v(xdut.ph2)": phase(t, holds, ph2[0] + later, ph2[1]),
+             "flip_vgs": phase(t, holds, flip[0] + later, flip[1], VDD / 2 - 1.6, VDD / 2 + 1.6)}
+    return sampler_file(folder / "settle.txt", t, holds, list(held), tau=np.array(tau), tail=tail,
+                        extra=extra)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -210,6 +240,35 @@ def test_settle_worst_step(tmp_path, capsys, monkeypatch, order):
     for name, at in (("error_40ns_pct", 40e-9), ("error_30ns_pct", 30e-9)):
         error = (1 - 1e-4) * np.exp(-at / 5e-9) + 1e-4 * np.exp(-at / 100e-9)
         assert figures[name] == pytest.approx(100 * error, rel=2e-3)
+
+
+# rise and fall delays in both orders, so that a falling edge read for a rising one shows
+@pytest.mark.parametrize("ph2,flip", [((1.8e-9, 0.4e-9), (2.2e-9, 0.6e-9)),
+                                      ((0.4e-9, 1.8e-9), (0.6e-9, 2.2e-9))])
+def test_settle_phase_delays(tmp_path, capsys, monkeypatch, ph2, flip):
+    settle_record(tmp_path, ph2=ph2, flip=flip)
+    rc, figures, captured = run("settle", tmp_path, capsys, monkeypatch)
+    assert rc == 0, captured.err
+    assert figures["ph2_delay_ns"] == pytest.approx(ph2[0] * 1e9, abs=2e-3)
+    assert figures["flip_on_ns"] == pytest.approx(flip[0] * 1e9, abs=2e-3)
+    assert "hold edge at 250.000 ns" in captured.out
+
+
+def test_settle_phase_failures(tmp_path, capsys, monkeypatch):
+    # ph2_b written for ph2: no rise within the hold
+    path = settle_record(tmp_path)
+    t, v = read_wrdata(path, ["clk", "outp", "outn", "ph2", "flip_vgs"])
+    columns = {"v(clk)": v["clk"], "v(outp)": v["outp"], "v(outn)": v["outn"]}
+    wrdata(path, "time", t, {**columns, "v(xdut.ph2)": VDD - v["ph2"], "flip_vgs": v["flip_vgs"]})
+    assert_fails("settle", tmp_path, capsys, monkeypatch, "no rising crossing")
+    # gate drive taken from outp to g
+    wrdata(path, "time", t, {**columns, "v(xdut.ph2)": v["ph2"], "flip_vgs": -v["flip_vgs"]})
+    assert_fails("settle", tmp_path, capsys, monkeypatch, "no rising crossing")
+
+    wrdata(path, "time", t, {**columns, "v(xdut.ph2)": v["ph2"]})
+    assert_fails("settle", tmp_path, capsys, monkeypatch, "columns")
+    wrdata(path, "time", t, {**columns, "flip_vgs": v["flip_vgs"], "v(xdut.ph2)": v["ph2"]})
+    assert_fails("settle", tmp_path, capsys, monkeypatch, "header")
 
 
 def test_settle_failures(tmp_path, capsys, monkeypatch):

@@ -1,23 +1,12 @@
-import importlib.util
-import subprocess
-import types
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from measure import stress
+from measure.stress import StressError
+
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(f"doc_{name}", ROOT / "doc" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-stress = load("stress")
-StressError = stress.StressError
 
 NETLIST = """\
 .include kit.spice
@@ -39,7 +28,8 @@ xr n1 out vss sky130_fd_pr__res_high_po w=0.5 l=2
 
 
 def flat(text=NETLIST, instance="xdut in out vdd 0 top", sep=".", root=None):
-    devices, loads = stress.flatten(stress.subcircuits(text, "case"), instance, sep, root)
+    cells, _ = stress.subcircuits(text, "case")
+    devices, loads = stress.flatten(cells, instance, sep, root)
     return {d["name"]: d for d in devices}, loads
 
 
@@ -52,14 +42,17 @@ def test_logical_lines_join_continuations_and_drop_comments():
         stress.logical_lines("* title\n+ a b\n", "case")
 
 
-def test_subcircuits_ports_and_elements():
-    cells = stress.subcircuits(NETLIST, "case")
+def test_subcircuits_ports_elements_and_top_lines():
+    text = NETLIST + "vdd vdd 0 1.98\n.control\nsave all\nxfake a b c\n.endc\nXDUT in out vdd 0 top\n.end\n"
+    cells, top = stress.subcircuits(text, "case")
     assert set(cells) == {"pair", "top"}
     assert cells["pair"]["ports"] == ["a", "b", "bias", "vdd", "vss"]
     assert cells["top"]["ports"] == ["in", "out", "vdd", "vss"]
     assert cells["pair"]["elements"][0] == ["xm1", "a", "bias", "mid", "vss", "sky130_fd_pr__nfet_01v8",
                                             "w=2", "l=0.15"]
     assert len(cells["pair"]["elements"]) == 4
+    assert top == [["vdd", "vdd", "0", "1.98"], ["xdut", "in", "out", "vdd", "0", "top"]]
+    assert stress.bench_instance(top) == ["xdut", "in", "out", "vdd", "0", "top"]
 
 
 @pytest.mark.parametrize("text,message", [
@@ -68,14 +61,21 @@ def test_subcircuits_ports_and_elements():
     (".ends\n", "without .subckt"),
     (".subckt a x\nxm1 x x x x sky130_fd_pr__nfet_01v8\n", "not closed"),
     (".subckt a x\n.param w=1\n.ends\n", "cannot read"),
-    ("xm1 x x x x sky130_fd_pr__nfet_01v8\n", "cannot read"),
+    (".subckt a x\n.control\n.endc\n.ends\n", ".control inside"),
+    (".control\nsave all\n", ".control not closed"),
 ])
 def test_subcircuits_refuse(text, message):
     with pytest.raises(StressError, match=message):
         stress.subcircuits(text, "case")
 
 
-def test_flatten_hierarchical_names_and_nodes():
+@pytest.mark.parametrize("lines", [[], [["xa", "a", "top"], ["xb", "b", "top"]]])
+def test_bench_instance_one_and_only_one(lines):
+    with pytest.raises(StressError, match=f"{len(lines)} subcircuit instances"):
+        stress.bench_instance([["vdd", "vdd", "0", "1"]] + lines)
+
+
+def test_flatten_maps_ports_and_internal_nodes():
     devices, loads = flat()
     assert set(devices) == {"xdut.xp1.xm1", "xdut.xp1.xm2", "xdut.xp1.xc1",
                             "xdut.xp2.xm1", "xdut.xp2.xm2", "xdut.xp2.xc1", "xdut.xr"}
@@ -118,19 +118,11 @@ def test_flatten_top_instance_checked():
         flat(instance="xdut in out vdd 0 bottom")
 
 
-def project_core_as_extracted():
-    parts = ["* ota_core, extracted by Magic\n"]
-    parts += [(ROOT / "circuits" / f"{c}.spice").read_text() for c in stress.CORE_SCHEMATIC]
-    return "".join(parts)
-
-
-def test_project_sampler_reads_and_flattens(tmp_path, monkeypatch):
-    core = tmp_path / "core.spice"
-    core.write_text(project_core_as_extracted())
-    monkeypatch.setattr(stress, "CORE", core)
-    text = stress.netlist_text()
-    assert ".include" not in text.lower()
-    devices, loads = stress.flatten(stress.subcircuits(text, "sampler"), stress.TOP)
+def test_project_sampler_reads_and_flattens():
+    names = ["bootstrap_switch", "sampling_network", "ota", "bias", "cmfb", "ota_core", "clock_gen", "sampler"]
+    text = "\n".join((ROOT / "circuits" / f"{n}.spice").read_text() for n in names)
+    cells, top = stress.subcircuits(text + "\nxdut inp inn outp outn clk iref vdd 0 sampler\n", "sampler")
+    devices, loads = stress.flatten(cells, stress.bench_instance(top))
     assert all(sum(d["kind"] == kind for d in devices) for kind in stress.TERMINALS)
     assert loads
     for d in devices:
@@ -139,17 +131,6 @@ def test_project_sampler_reads_and_flattens(tmp_path, monkeypatch):
                    for n in d["nodes"].values())
     track = [d["nodes"] for d in devices if d["name"].startswith("xdut.xswip.") and d["kind"] == "mos"]
     assert {"d": "inp", "g": "xdut.xswip.g", "s": "xdut.botp", "b": "0"} in track
-
-
-def test_netlist_text_needs_the_extracted_core(tmp_path, monkeypatch):
-    monkeypatch.setattr(stress, "CORE", tmp_path / "none.spice")
-    with pytest.raises(StressError, match="make extract"):
-        stress.netlist_text()
-    core = tmp_path / "core.spice"
-    core.write_text(project_core_as_extracted().replace("extracted", "drawn"))
-    monkeypatch.setattr(stress, "CORE", core)
-    with pytest.raises(StressError, match="does not say it is extracted"):
-        stress.netlist_text()
 
 
 # extracted core labels
@@ -205,12 +186,12 @@ Cw0 out vss 1e-15
 """
 
 
-def test_core_labels_by_model_size_and_nets(tmp_path, monkeypatch):
+def test_core_labels_by_model_size_and_nets(tmp_path):
     (tmp_path / "circuits").mkdir()
     for cell, text in SCHEMATIC.items():
         (tmp_path / "circuits" / f"{cell}.spice").write_text(text)
-    monkeypatch.setattr(stress, "ROOT", tmp_path)
-    labels = stress.core_labels(stress.subcircuits(EXTRACTED, "extracted"))
+    cells, _ = stress.subcircuits(EXTRACTED, "extracted")
+    labels = stress.core_labels(cells, "xdut.xcore.", tmp_path)
     assert labels == {
         # drain and source swapped
         "xdut.xcore.x0": "xota.xm1",
@@ -255,6 +236,7 @@ def test_worst_of_each_mos_quantity_negative_peaks():
     assert got["vgd"] == (pytest.approx(2.4), 600)
     assert got["vds"] == (pytest.approx(1.1), 300)
     assert got["vgb"] == (pytest.approx(1.2), 600)
+    assert got["vbs"] == (pytest.approx(0.3), 0)
 
 
 def test_worst_of_capacitor_and_resistor():
@@ -280,35 +262,42 @@ def test_worst_window_excludes_earlier_and_later_values():
         stress.worst([mos("x1")], T, v, (0.0, 90e-9))
 
 
+def test_worst_missing_node_fails():
+    v = mos_vectors()
+    del v["b"]
+    with pytest.raises(StressError, match="x1: node b not in the output"):
+        stress.worst([mos("x1")], T, v, (0.0, 1e-6))
+
+
 def test_top_picks_the_larger_device_in_both_orders():
     v = mos_vectors()
     v["g2"] = trace(0.2, n400=2.5)
     a, b = mos("xa"), mos("xb", g="g2")
     for order in ([a, b], [b, a]):
         rows = stress.worst(order, T, v, (0.0, 1e-6))
-        best = stress.top(rows, "mos", "vgs")
+        best = stress.top(rows, "mos", ("vgs",))
         assert (best["device"], best["volts"]) == ("xb", pytest.approx(2.5))
-        best = stress.top(rows, "mos", "vgd")
+        best = stress.top(rows, "mos", ("vgd",))
         assert (best["device"], best["volts"]) == ("xa", pytest.approx(2.4))
+        # xb's |vgb| of 2.8 V is reported but not judged
+        best = stress.top(rows, "mos", stress.JUDGED)
+        assert (best["device"], best["quantity"], best["volts"]) == ("xb", "vgs", pytest.approx(2.5))
+    with pytest.raises(StressError, match="no res device"):
+        stress.top(rows, "res", ("v",))
 
 
-def test_report_names_the_worst_device(capsys):
+def test_device_lines_and_five_worst():
     v = mos_vectors()
-    v["g2"], v["d2"] = trace(0.2, n400=2.5), trace(0.5)
-    v["p"], v["m"] = trace(1.0), trace(0.0)
-    devices = [mos("xdut.xcore.x0", d="d2", g="g2"), mos("xdut.xsw.xm1"),
-               {"name": "xdut.xc", "kind": "cap", "nodes": {"c1": "p", "c2": "m"}},
-               {"name": "xdut.xr", "kind": "res", "nodes": {"r1": "p", "r2": "m", "b": "b"}}]
-    rows = stress.worst(devices, T, v, (0.0, 1e-6))
-    stress.report("case", rows, rows, {"xdut.xcore.x0": "xota.xmt"})
-    lines = [line.split() for line in capsys.readouterr().out.splitlines()]
-    assert ["mos", "|vgs|", "2.500", "400.0", "xcore.x0", "(xota.xmt)"] in lines
-    assert ["mos", "|vgd|", "2.400", "600.0", "xsw.xm1"] in lines
-    assert ["mos", "|vds|", "1.100", "300.0", "xsw.xm1"] in lines
-    assert ["mos", "|vgb|", "2.800", "400.0", "xcore.x0", "(xota.xmt)"] in lines
-    five = lines[lines.index(["five", "worst", "devices"]) + 1:]
-    assert [line[:4] for line in five[:2]] == [["2.800", "V", "|vgb|", "xcore.x0"],
-                                               ["2.400", "V", "|vgd|", "xsw.xm1"]]
+    v["g2"] = trace(0.2, n400=2.5)
+    rows = stress.worst([mos("xdut.xsw.xmq1"), mos("xdut.xcore.x0", g="g2")], T, v, (0.0, 1e-6))
+    labels = {"xdut.xcore.x0": "xota.xmt"}
+    lines = stress.device_lines(rows, ("xmq1",), labels)
+    assert lines == ["    xdut.xsw.xmq1: |vgs| 1.500  |vgd| 2.400  |vds| 1.100  |vgb| 1.200  |vbs| 0.300"]
+    with pytest.raises(StressError, match="no device named xmq3"):
+        stress.device_lines(rows, ("xmq1", "xmq3"), labels)
+    five = [line.split() for line in stress.five_worst(rows, labels)]
+    assert five == [["2.500", "V", "|vgs|", "xdut.xcore.x0", "(xota.xmt)"],
+                    ["2.400", "V", "|vgd|", "xdut.xsw.xmq1"]]
 
 
 # raw output
@@ -362,51 +351,141 @@ def test_read_raw_missing(tmp_path):
         stress.read_raw(tmp_path / "none.raw")
 
 
-# one run, with the simulator replaced
+# one bench run: a ramp to 1.98 V, clk held high until 1.2 us, then 10 MHz
 
-DEVICES = [mos("xdut.x1", d="a", g="xdut.g", s="0", b="0")]
-STEPS = np.linspace(0, stress.STOP, 301)
-
-
-def fake_ngspice(monkeypatch, tmp_path, names, stop=stress.STOP, returncode=0, log=""):
-    def run(args, cwd, capture_output, text, env):
-        assert args == ["ngspice", "-b", "stress.sp"] and env["OMP_NUM_THREADS"] == "1"
-        if names:
-            time = np.linspace(0, stop, 301)
-            table = np.column_stack([time] + [np.full(time.size, 0.1 * (k + 1)) for k in range(len(names))])
-            (Path(cwd) / "stress.raw").write_bytes(raw(["time"] + [f"v({n})" for n in names], table))
-        return subprocess.CompletedProcess(args, returncode, log, "")
-
-    monkeypatch.setattr(stress, "subprocess", types.SimpleNamespace(run=run))
-    monkeypatch.setattr(stress, "OUT", tmp_path)
-    monkeypatch.setattr(stress, "header", lambda corner, pdk: "* kit\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    return stress.CORNERS[0], 1.0
+VDD = 1.98
+STEP = 0.5e-9
+TIME = np.arange(round(stress.STOP / STEP) + 1) * STEP
 
 
-def test_simulate_reads_every_device_node(tmp_path, monkeypatch):
-    corner, cm = fake_ngspice(monkeypatch, tmp_path, ["a", "xdut.g"])
-    time, v = stress.simulate(corner, cm, DEVICES, tmp_path / "net.spice")
-    assert time[-1] == pytest.approx(stress.STOP)
-    assert list(v["a"][:2]) == [0.1, 0.1] and v["xdut.g"][0] == 0.2 and not np.any(v["0"])
-    deck = (tmp_path / f"{corner['name']}_cm1.0" / "stress.sp").read_text()
-    assert "save v(a) v(xdut.g)\n" in deck and "v(0)" not in deck
+def clock(first=stress.FIRST_HOLD, period=100e-9, held=True):
+    """clk high until FIRST, then low for the first half of each period, each edge one step long."""
+    k = np.arange(TIME.size)
+    start, steps = round(first / STEP), round(period / STEP)
+    low = (k - start) % steps < steps // 2
+    if held:
+        low &= k >= start
+    return np.convolve(np.where(low, 0.0, VDD), np.ones(2) / 2, mode="same")
 
 
-@pytest.mark.parametrize("names,stop,returncode,log,message", [
-    (["a"], stress.STOP, 0, "", "1 device nodes not in the output, first xdut.g"),
-    (["a", "xdut.g"], stress.STOP / 2, 0, "", "does not reach 2.5 us"),
-    (["a", "xdut.g"], stress.STOP, 1, "", "exited with 1"),
-    (["a", "xdut.g"], stress.STOP, 0, "Error: no such vector xdut.g\n", "no such vector"),
-    (["a", "xdut.g"], stress.STOP, 0, "doAnalyses: TRAN:  Timestep too small\n", "Timestep too small"),
-    ([], stress.STOP, 0, "", "cannot read"),
+def run_vectors():
+    """A gate that peaks at 2.1 V at 1.3 us and 2.0 V at 2.5 us, and 2.9 V during the ramp."""
+    v = {"vdd": np.where(TIME < stress.RAMP_END, TIME / stress.RAMP_END * VDD, VDD), "clk": clock()}
+    g = np.full(TIME.size, 1.5)
+    for at, value in ((0.5e-6, 2.9), (1.3e-6, 2.1), (2.5e-6, 2.0)):
+        g[round(at / STEP)] = value
+    v["xdut.g"] = g
+    v["xdut.mid"] = np.full(TIME.size, 0.2)
+    v["out"] = np.full(TIME.size, 0.6)
+    return v
+
+
+RUN = ".include cells.spice\nvdd vdd 0 {vdd}\nxdut clk out vdd 0 cell\ncl out 0 1p\n" \
+      ".control\nsave all\ntran 0.1n 3.2u 1u\nwrite stress.raw\n.endc\n.end\n"
+CELLS = """\
+.subckt cell a out vdd vss
+xm1 out g mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xm2 vdd vdd g vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xc1 g vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xr1 vdd mid vss sky130_fd_pr__res_high_po w=0.5 l=2
+cwire g vss 1f
+.ends cell
+"""
+
+
+def write_run(folder, vectors, run=RUN, cells=CELLS):
+    folder.mkdir(exist_ok=True)
+    (folder / "run.sp").write_text(run)
+    (folder / "cells.spice").write_text(cells)
+    names = ["time"] + list(vectors)
+    table = np.column_stack([TIME] + [vectors[n] for n in vectors])
+    (folder / "stress.raw").write_bytes(raw(names, table))
+    return folder
+
+
+def test_judge_known_answer(tmp_path):
+    lines, figures = stress.judge(write_run(tmp_path / "run", run_vectors()), VDD, ("xm1",))
+    # xm1's |vgs| 2.1 - 0.2 at 1.3 us; the 2.9 V during the ramp is not judged
+    assert figures["vmax_v"] == pytest.approx(1.9)
+    assert figures["vmax_start_v"] == pytest.approx(1.9)
+    # the steady window's worst is xm1's gate at 2.0 V over its source at 0.2 V
+    assert figures["vmax_steady_v"] == pytest.approx(1.8)
+    assert figures["vgb_max_v"] == pytest.approx(2.1)
+    # xm2's bulk at vdd over its source g at 1.5 V
+    assert figures["vbs_max_v"] == pytest.approx(0.48)
+    assert "2 MOS, 1 MIM capacitors, 1 resistors, 1 wire loads not judged" in lines[0]
+    assert "21 hold edges from 1200.0 ns" in lines[0]
+    assert any(line.startswith("    xdut.xm1: |vgs| 1.900") for line in lines)
+
+
+def test_judge_steady_and_start_apart(tmp_path):
+    v = run_vectors()
+    v["xdut.g"][round(1.3e-6 / STEP)] = 1.5
+    v["xdut.g"][round(2.5e-6 / STEP)] = 2.4
+    _, figures = stress.judge(write_run(tmp_path / "run", v), VDD)
+    assert figures["vmax_v"] == pytest.approx(2.2)
+    assert figures["vmax_steady_v"] == pytest.approx(2.2)
+    # start: xm1's |vgs| of 1.5 - 0.2 V, above xm2's 0.48 V
+    assert figures["vmax_start_v"] == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("change,message", [
+    (lambda v: v.update(clk=clock(held=False)), "not held high"),
+    (lambda v: v.update(clk=clock(first=1.15e-6)), "not held high"),
+    (lambda v: v.update(clk=clock(first=1.25e-6)), "first hold edge at 1250.0 ns"),
+    (lambda v: v.update(clk=clock(period=200e-9)), "11 hold edges, expected 20"),
+    (lambda v: v.update(vdd=np.full(TIME.size, 1.8)), "vdd is not 1.98 V"),
+    (lambda v: v.pop("clk"), "no vector clk"),
+    (lambda v: v.pop("xdut.mid"), "node xdut.mid not in the output"),
 ])
-def test_simulate_refuses(tmp_path, monkeypatch, names, stop, returncode, log, message):
-    corner, cm = fake_ngspice(monkeypatch, tmp_path, names, stop, returncode, log)
-    # a raw file left from an earlier run is not read again
-    folder = tmp_path / f"{corner['name']}_cm1.0"
-    folder.mkdir()
-    (folder / "stress.raw").write_bytes(raw(["time", "v(a)", "v(xdut.g)"],
-                                            np.column_stack([STEPS, STEPS, STEPS])))
+def test_judge_refuses_a_wrong_run(tmp_path, change, message):
+    v = run_vectors()
+    change(v)
     with pytest.raises(StressError, match=message):
-        stress.simulate(corner, cm, DEVICES, tmp_path / "net.spice")
+        stress.judge(write_run(tmp_path / "run", v), VDD)
+
+
+def test_judge_refuses_a_short_run(tmp_path):
+    folder = write_run(tmp_path / "run", run_vectors())
+    data = stress.read_raw(folder / "stress.raw")
+    keep = data["time"] <= 3.0e-6
+    names = list(data)
+    table = np.column_stack([data[n][keep] for n in names])
+    (folder / "stress.raw").write_bytes(raw(names, table))
+    with pytest.raises(StressError, match="covers 0 to 3 us"):
+        stress.judge(folder, VDD)
+
+
+@pytest.mark.parametrize("missing,message", [
+    ("run.sp", "cannot read the bench"), ("cells.spice", "cannot read the bench"),
+    ("stress.raw", "cannot read"),
+])
+def test_judge_missing_file(tmp_path, missing, message):
+    folder = write_run(tmp_path / "run", run_vectors())
+    (folder / missing).unlink()
+    with pytest.raises(StressError, match=message):
+        stress.judge(folder, VDD)
+
+
+def test_judge_needs_every_kind(tmp_path):
+    cells = CELLS.replace("xr1 vdd mid vss sky130_fd_pr__res_high_po w=0.5 l=2\n", "")
+    with pytest.raises(StressError, match="a kind is missing"):
+        stress.judge(write_run(tmp_path / "run", run_vectors(), cells=cells), VDD)
+
+
+def test_main_prints_figures_and_fails_without_its_run(tmp_path, monkeypatch, capsys):
+    folder = write_run(tmp_path / "run", run_vectors())
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.98")
+    assert stress.main([]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert stress.main(["--show", "xm1,xm2"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert "vmax_v = 1.9" in out
+    monkeypatch.setenv("SIGNOFF_VDD", "zero")
+    assert stress.main([]) == 1
+    monkeypatch.setenv("SIGNOFF_VDD", "1.98")
+    (folder / "stress.raw").write_bytes(b"garbled")
+    assert stress.main([]) == 1
+    assert "no binary section" in capsys.readouterr().err

@@ -1,0 +1,73 @@
+"""Write a copy of the sampler's simulation set-up at the crossings of its ranges.
+
+The copy keeps the cells, layouts, spice options and the named benches of
+signoff/sampler.toml, drops the rows, and spans the processes tt, ss, sf, fs
+and ff at one supply, with res and cap low and with them high, at each
+temperature given. signoff sim runs its benches outside CI.
+"""
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+PROCESSES = ["tt", "ss", "sf", "fs", "ff"]
+
+
+def value(v):
+    if isinstance(v, bool):
+        return "true" if v else "false"
+    if isinstance(v, (int, float)):
+        return repr(v)
+    if isinstance(v, str):
+        return '"' + v.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(v, list):
+        return "[" + ", ".join(value(x) for x in v) + "]"
+    if isinstance(v, dict):
+        return "{" + ", ".join(f"{k} = {value(x)}" for k, x in v.items()) + "}"
+    raise ValueError(f"cannot write {v!r}")
+
+
+def table(name, entries, array=False):
+    head = f"[[{name}]]" if array else f"[{name}]"
+    return [head] + [f"{k} = {value(v)}" for k, v in entries.items()] + [""]
+
+
+def crossing_corners(vdd, temps):
+    return [{"name": f"{p}_rc{rc}_{t}c", "process": p, "vdd": vdd, "temp": t, "res": rc, "cap": rc}
+            for p in PROCESSES for rc in ("low", "high") for t in temps]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("out")
+    ap.add_argument("benches", help="bench names, with commas between them")
+    ap.add_argument("--config", default="signoff/sampler.toml")
+    ap.add_argument("--vdd", type=float, required=True)
+    ap.add_argument("--temps", required=True, help="degrees C, with commas between them")
+    args = ap.parse_args(argv)
+    config = tomllib.loads(Path(args.config).read_text())
+    limits = tomllib.loads(Path(config["include"]).read_text())
+    benches = args.benches.split(",")
+    found = [b for b in config["bench"] if b["name"] in benches]
+    if len(found) != len(benches):
+        print(f"crossings: benches {benches}, found {[b['name'] for b in found]}", file=sys.stderr)
+        return 1
+    corners = crossing_corners(args.vdd, [int(t) for t in args.temps.split(",")])
+    lines = ["# written by benches/crossings.py from " + args.config, ""]
+    lines += [f"kind = {value(limits['kind'])}", f"kit = {value(limits['kit'])}", ""]
+    lines += table("models", limits["models"])
+    lines += table("library", config["library"])
+    for cell in config.get("cell", []):
+        lines += table("cell", cell, array=True)
+    lines += table("spice", config["spice"])
+    for bench in found:
+        lines += table("bench", bench, array=True)
+    for corner in corners:
+        lines += table("corner", corner, array=True)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

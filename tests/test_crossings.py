@@ -1,0 +1,42 @@
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import crossings  # noqa: E402
+
+
+def test_copy_keeps_the_set_up_and_spans_the_crossings(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "stress.toml"
+    assert crossings.main([str(out), "stress,settle", "--vdd", "1.98", "--temps", "0,100"]) == 0
+    copy = tomllib.loads(out.read_text())
+    config = tomllib.loads((ROOT / "signoff" / "sampler.toml").read_text())
+    assert copy["kind"] == "models" and copy["kit"] == "sky130"
+    assert copy["library"] == config["library"] and copy["cell"] == config["cell"]
+    assert copy["spice"] == config["spice"]
+    assert [b["name"] for b in copy["bench"]] == ["settle", "stress"]
+    assert "spec" not in copy and "fault" not in copy
+    corners = {c["name"]: c for c in copy["corner"]}
+    assert len(corners) == 20
+    assert corners["fs_rchigh_0c"] == {"name": "fs_rchigh_0c", "process": "fs", "vdd": 1.98, "temp": 0,
+                                       "res": "high", "cap": "high"}
+    assert corners["sf_rclow_100c"]["res"] == corners["sf_rclow_100c"]["cap"] == "low"
+    assert {c["process"] for c in corners.values()} == {"tt", "ss", "sf", "fs", "ff"}
+
+
+def test_unknown_bench_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    assert crossings.main([str(tmp_path / "a.toml"), "stress,nobench", "--vdd", "1.98", "--temps", "0"]) == 1
+    assert "nobench" in capsys.readouterr().err
+    assert not (tmp_path / "a.toml").exists()
+
+
+@pytest.mark.parametrize("v,text", [(1.98, "1.98"), (0, "0"), ("a\"b", '"a\\"b"'), (["x", 1], '["x", 1]'),
+                                    ({"vdd": 1.98, "temp": [0, 100]}, "{vdd = 1.98, temp = [0, 100]}")])
+def test_values(v, text):
+    assert crossings.value(v) == text

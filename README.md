@@ -101,4 +101,4 @@ make sim     # the function bench at the typical corner: held levels and the wor
 make test    # pytest on the measurement code and the model, in a venv under build/
 ```
 
-`make layout` writes the core's GDS, `make extract` the merged netlist of it that the sampler benches simulate, `make plots` the datasheet's plots and the layout picture from their own runs, `make stress` the device voltages at 1.98 V, and `make check-switch` the model's switch step at each corner. `make signoff` runs the whole sign-off, and `.ci/run` is the CI job (tests, layout and extraction, `signoff run` on each configuration in `signoff/`, and the pending list).
+`make layout` writes the core's GDS, `make extract` the merged netlist of it that the sampler benches simulate, `make plots` the datasheet's plots and the layout picture from their own runs, `make stress` the stress bench at 1.98 V over every process with res and cap low and high at 0 C and 100 C (a copy of the configuration with those corners, written by `benches/crossings.py`), `make mismatch` the fixed-seed mismatch runs of the spectrum, the held error and the offset, and `make check-switch` the model's switch step at each corner. `make stress` and `make mismatch` run outside CI and take about 20 and 110 CPU-minutes; `JOBS=4` runs four ngspice processes at once. `make signoff` runs the whole sign-off, and `.ci/run` is the CI job (tests, layout and extraction, `signoff run` on each configuration in `signoff/`, and the pending list).

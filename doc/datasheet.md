@@ -94,16 +94,26 @@ The power row is the average power at tt (1.8 V, 27 C) drawn from the supply and
 
 ## Device voltages at 1.98 V
 
-`make stress` runs the whole sampler at 1.98 V with the extracted `ota_core` and the other blocks from their schematics, and reports for every MOS device its largest |Vgs|, |Vgd|, |Vds| and |Vgb|, and for every MIM capacitor and poly resistor its largest |V|. Device names are instance paths within `sampler`. The fixture is that of the sfdr bench, with a full-scale 4.75 MHz sine at an input common mode of 1.0 V (each input 0.7 to 1.3 V) and of 0.8 V, run for 2.5 us at reltol 1e-5. The run starts from an operating point that leaves the boost capacitors nearly empty, which no supply ramp does, so the figures are taken from 0.5 us to 2.5 us, over 20 holds.
+The stress bench ramps the supply from 0 to 1.98 V in 1 us with `clk` held high and `iref` off, turns `iref` on at the end of the ramp, releases the clock 200 ns later and then clocks a full-scale 4.84 MHz sine at an input common mode of 1.0 V (each input 0.7 to 1.3 V) for 2 us. Its post (`measure/stress.py`) flattens the sampler, with `ota_core` extracted and the other blocks from their schematics, and reads every MOS device's largest |Vgs|, |Vgd| and |Vds| at every instant after the ramp. The kit holds its 1.8 V device models to 1.95 V between terminals, below the specification's own 1.98 V supply, so the project's row device_voltage allows the supply plus 50 mV, 2.03 V. The row runs at ff_cold and ss_cold, each at 0 C and 100 C. `make stress` runs the same bench at tt, ss, sf, fs and ff, each with res and cap low and with them high, at 0 C and 100 C:
 
-| corner, input common mode | \|Vgs\| (V) | \|Vgd\| (V) | \|Vds\| (V) | \|Vgb\| (V) | MIM capacitor (V) |
-|---|---|---|---|---|---|
-| ff, 1.98 V, 0 C, res and cap low, 1.0 V | 2.26 `xclk.xd2n` | 2.26 `xclk.xd2n` | 2.26 `xclk.xd1n` | 3.85 `xswfp.xmq1` | 1.99 `xswip.xcq2` |
-| ff, 1.98 V, 0 C, res and cap low, 0.8 V | 2.26 `xclk.xd2n` | 2.26 `xclk.xd2n` | 2.26 `xclk.xd1n` | 3.85 `xswfn.xmq1` | 1.99 `xswin.xcq2` |
-| ff, 1.98 V, 100 C, res and cap low, 1.0 V | 2.26 `xclk.xd2n` | 2.25 `xclk.xd2n` | 2.26 `xclk.xd1n` | 3.84 `xswin.xmq1` | 1.99 `xswfp.xcq2` |
-| ff, 1.98 V, 100 C, res and cap low, 0.8 V | 2.26 `xclk.xd2n` | 2.25 `xclk.xd2n` | 2.26 `xclk.xd1n` | 3.84 `xswfn.xmq1` | 1.99 `xswfp.xcq2` |
+| process | res and cap | worst at 0 C (V) | worst at 100 C (V) | device at 0 C |
+|---|---|---|---|---|
+| tt | low | 2.027 | 2.021 | `xclk.xeon` \|Vds\| |
+| tt | high | 2.027 | 2.021 | `xclk.xeon` \|Vds\| |
+| ss | low | 2.028 | 2.023 | `xclk.xbufn` \|Vds\| |
+| ss | high | 2.028 | 2.023 | `xclk.xbufn` \|Vds\| |
+| sf | low | 2.025 | 2.020 | `xclk.xeon` \|Vds\| |
+| sf | high | 2.025 | 2.022 | `xclk.xeon` \|Vds\| |
+| fs | low | 2.029 | 2.023 | `xclk.xeon` \|Vds\| |
+| fs | high | 2.029 | 2.023 | `xclk.xeon` \|Vds\| |
+| ff | low | 2.024 | 2.019 | `xclk.xeon` \|Vds\| |
+| ff | high | 2.024 | 2.019 | `xclk.xeon` \|Vds\| |
 
-The largest terminal-pair voltage is in the clock generator's ph1 delay stage. Its slow node `d1`, the output of the l = 0.6 um inverter, is pushed past the rails by its input's edges through the gate-drain capacitance, by 0.28 V above vdd and 0.24 V below vss at 0 C, and both that inverter's drain and the next stage's gate see the swing. The largest |Vgb| is on the voltage doubler (`xmq1`, `xmq2`) of each bootstrapped switch and on the recharge device `xmt` that it drives, whose gates are pumped to about twice vdd. At the instant of its largest |Vgb| at 0 C, `xmq1` conducts, and its |Vgs| and |Vgd| are 1.82 and 1.87 V. The gate of each main switch `xmsa` to `xmse` reaches 3.08 V at an input common mode of 1.0 V, with |Vgs| and |Vgd| of 1.81 V or less. In the bootstrapped switches no other device exceeds 2.04 V (Vds of `xmk`), and in `ota_core` none exceeds 1.46 V between terminals or 2.01 V from gate to bulk. No poly resistor carries more than 0.36 V. The common mode moves only the boosted gates of the input switches, so the worst figures do not depend on it. In the first 0.5 us, which is not counted, the doubler devices see up to 2.78 V at 0 C as the empty capacitors charge.
+Every figure is the largest over the whole run after the ramp, and each is within 2 mV of the largest in steady clocking after the first three cycles. What remains above the supply is the overshoot of the clock phases and their drivers' outputs by 30 to 50 mV, which the gates of the switches that they drive kick past the rails; `xeon` drives `ph1e`. The largest figure outside `clock_gen` is 2.022 V, |Vgd| of `xmb1` in an input switch at sf, 100 C, res and cap high, at turn-off. In `ota_core` no device exceeds 1.983 V between terminals, and in the sampling network 1.894 V (runs at fs, 0 C and ss, 100 C, res and cap high).
+
+The voltage doubler of each bootstrapped switch (`xmq1`, `xmq2`) pumps its nodes to about twice vdd, 3.74 V, so its devices carry up to 3.87 V from gate to bulk and from bulk to source, against the kit's -1.95 V for Vbs, and the recharge device `xmt` 3.75 V; between their own terminals the three stay at 1.90 V or less. The gates of the main switches rise to 3.23 V with |Vgs| and |Vgd| within the row. The MIM capacitors carry 2.00 V at most, and no poly resistor more than 0.55 V.
+
+Before the mends of this release the same `make stress` read 2.311 to 2.532 V, worst at sf, 100 C, res and cap high: |Vgs| of the recharge device `xmt` of an input switch at the first hold edge after the held clock. In steady clocking the worst was 2.285 V across `xclk.xd1n` and `xclk.xd2n` at fs, 0 C. The causes and the mends are in the notes on the clock generator's nodes, the bootstrap switch's bottom plate, its doubler at start-up and its gate discharge (`doc/notes/clock_d1_kick.md`, `bootstrap_bot_dip.md`, `doubler_start.md`, `gate_discharge_turnoff.md`).
 
 ## Start-up
 
