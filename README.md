@@ -21,25 +21,27 @@ The bench clock is high in track and low in hold. Its falling edge is the hold e
 
 ## Results
 
-`ota_core` (the OTA, its bias and the CMFB) is drawn and extracted; the other blocks are simulated from their schematics with estimated wire loads. Every figure below comes from one `.ci/run` of this tree on a clean clone, the `signoff run signoff/sampler.toml` in it, at reltol 1e-5, with Magic's netlist of the drawn core and its wiring capacitance (fingers merged, `doc/notes/extracted_sim_time.md`). Beside each, in brackets, is the figure of the extracted core before its resizing for margin, from the CI run of the previous landing. The corners are the specification's: tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C, res and cap high), ss_cold (1.62 V, 0 C, res and cap high) and ff_cold (1.98 V, 0 C, res and cap low). The noise and model_sndr rows run at 100 C, where ss_cold is the same simulation as ss_hot. The offset is the sigma of 30 fixed-seed mismatch samples at tt.
+`ota_core` (the OTA, its bias and the CMFB) is drawn and extracted; the other blocks are simulated from their schematics with estimated wire loads. Every figure below comes from one `.ci/run` of this tree on a clean clone, the `signoff run signoff/sampler.toml` in it, at reltol 1e-5, with Magic's netlist of the drawn core and its wiring capacitance (fingers merged, `doc/notes/extracted_sim_time.md`). Beside each, in brackets, is the figure from the CI run of the previous landing, before the clock generator and the bootstrap switch were mended for device voltages. The corners are the specification's: tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C, res and cap high), ss_cold (1.62 V, 0 C, res and cap high) and ff_cold (1.98 V, 0 C, res and cap low). The noise and model_sndr rows run at 100 C, where ss_cold is the same simulation as ss_hot. The offset is the sigma of 30 fixed-seed mismatch samples at tt. The device_voltage row runs at 1.98 V, at 0 C and 100 C.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| function_tt, function; function_margin (held error, % of full scale) | at most 1; at most 0.07 | 0.034 (0.123) | 0.041 (0.125) | 0.032 (0.114) | 0.036 (0.137) |
-| settle_40ns (error 40 ns after the hold edge, %) | at most 0.1 | 0.0003 (0.0022) | 0.0027 (0.0159) | 0.0008 (0.0062) | 0.0002 (0.0008) |
-| settle_30ns, stretch; settle_30ns_margin (%) | at most 0.1; at most 0.08 | 0.0056 (0.046) | 0.046 (0.192, missed) | 0.022 (0.107, missed) | 0.0013 (0.015) |
-| sfdr (64 samples, 1.1 Vppd, 4.84 MHz, dB) | at least 60 | 105.0 (101.0) | 93.0 (88.8) | 102.3 (97.0) | 109.7 (105.9) |
-| noise; noise_margin, at 100 C (uV rms) | at most 250; at most 225 | 198 (228) | 191 (220) | 191 (220) | 208 (238) |
-| ota_gain (least over the swing, dB) | at least 60 | 67.3 (67.5) | 62.8 (63.3) | 66.7 (66.8) | 67.7 (67.8) |
-| hold_pm (deg) | at least 60 | 81.8 (82.9) | 83.1 (84.1) | 83.3 (84.6) | 80.5 (81.9) |
-| cm_overshoot (%) | at most 10 | 0.96 (0) | 0 (0) | 3.17 (0.30) | 0.93 (0.004) |
-| offset (sigma of 30 samples, mV) | at most 3 | 1.82 (1.53) | | | |
-| power; power_margin (mW) | at most 2.5; at most 1.25 | 1.163 (0.974) | | | |
-| startup, iref on time / 500 ns late (ns) | at most 1000 | 290 / 790 (290 / 790) | 290 / 790 (290 / 790) | 290 / 790 (290 / 790) | 290 / 790 (290 / 690) |
-| model_sfdr (model SFDR against the transistors' on the sfdr record at reltol 1e-6, dB) | at most 3 | 0.91 (0.95) | 0.85 (0.60) | 0.01 (0.35) | 0.89 (0.97) |
-| model_sndr, stretch (model alone, 4096 samples with noise at 100 C, dB) | at least 59 | 65.8 (64.6) | 66.1 (64.9) | | 65.4 (64.2) |
+| function_tt, function; function_margin (held error, % of full scale) | at most 1; at most 0.07 | 0.034 (0.034) | 0.041 (0.041) | 0.032 (0.032) | 0.036 (0.036) |
+| settle_40ns (error 40 ns after the hold edge, %) | at most 0.1 | 0.0001 (0.0003) | 0.0029 (0.0027) | 0.0008 (0.0008) | 0.0001 (0.0002) |
+| settle_30ns, stretch; settle_30ns_margin (%) | at most 0.1; at most 0.08 | 0.0061 (0.0056) | 0.052 (0.046) | 0.026 (0.022) | 0.0011 (0.0013) |
+| sfdr (64 samples, 1.1 Vppd, 4.84 MHz, dB) | at least 60 | 105.9 (105.0) | 93.0 (93.0) | 102.7 (102.3) | 110.7 (109.7) |
+| noise; noise_margin, at 100 C (uV rms) | at most 250; at most 225 | 198 (198) | 191 (191) | 191 (191) | 208 (208) |
+| ota_gain (least over the swing, dB) | at least 60 | 67.3 (67.3) | 62.8 (62.8) | 66.7 (66.7) | 67.7 (67.7) |
+| hold_pm (deg) | at least 60 | 81.8 (81.8) | 83.2 (83.1) | 83.4 (83.3) | 80.6 (80.5) |
+| cm_overshoot (%) | at most 10 | 0.98 (0.96) | 0 (0) | 3.53 (3.17) | 0.97 (0.93) |
+| offset (sigma of 30 samples, mV) | at most 3 | 1.85 (1.82) | | | |
+| power; power_margin (mW) | at most 2.5; at most 1.25 | 1.179 (1.163) | | | |
+| startup, iref on time / 500 ns late (ns) | at most 1000 | 290 / 790 (290 / 790) | 290 / 790 (290 / 790) | 290 / 790 (290 / 790) | 290 / 790 (290 / 790) |
+| model_sfdr (model SFDR against the transistors' on the sfdr record at reltol 1e-6, dB) | at most 3 | 1.21 (0.91) | 0.94 (0.85) | 0.44 (0.01) | 0.34 (0.89) |
+| model_sndr, stretch (model alone, 4096 samples with noise at 100 C, dB) | at least 59 | 65.8 (65.8) | 66.2 (66.1) | | 65.4 (65.4) |
+| device_voltage, at 1.98 V, 0 C / 100 C (largest \|Vgs\|, \|Vgd\| or \|Vds\|, V) | at most 2.03 | | | 2.028 / 2.023 | 2.024 / 2.019 |
+| settle_30ns_mismatch (worst of 10 mismatch samples, %) | at most 0.08 | | 0.074 | | |
 
-Every row is met. The rows after a semicolon are the project's own rows in `signoff/sampler.toml`, held by CI on the same runs as the specification's rows, with margin for the summing-node capacitance that the drawn signal path will add. The OTA was resized for them: the input pair is 144/0.35 (50 um^2) for a larger feedback factor (0.76 at tt in place of 0.72), the tail carries 250 uA with the output branches at 1.06 times the half tail, the folding sinks are at l = 1.8 um, and 0.5 pF of the hold load moved from the output capacitors to the CMFB's sense capacitors (`doc/notes/hold_noise_sinks.md`, `doc/notes/sink_gate_startup.md`). The summing-node lines are shielded, which takes the coupling from each summing node to its own output from 1.74 fF to 0.013 fF (`doc/notes/summing_node_shield.md`) and the held error from 0.137 % to 0.041 % at worst. The offset over 100 fixed-seed samples at tt, run once outside CI (`signoff sim signoff/sampler.toml offset --samples 100`), is 1.74 mV (2.04 mV before the resizing). Three crossings of the ranges beyond the sign-off corners were run once outside CI on the resized core, and every row held (`doc/crossings.md`).
+Every row is met. The project's row device_voltage holds every MOS device within 2.03 V between its terminals after a 1 us supply ramp with the clock held, where the same bench on the circuits before their mends read 2.37 to 2.47 V at the same corners (the recharge device `xmt` at the first hold edge) and up to 2.27 V in steady clocking (the clock generator's delay node `d1`), from `signoff sim` of the stress row; `make stress` holds it at every process with res and cap low and high, 2.029 V at worst (`doc/datasheet.md`, section Device voltages at 1.98 V). The mends lengthen the delay from the hold edge to `ph2` at ss_hot from 1.670 to 1.819 ns and to the flip switches' turn-on from 1.983 to 2.183 ns, so settle_30ns at ss_hot rose from 0.046 to 0.052 %, and to 0.074 % at the worst of the 10 mismatch samples of settle_30ns_mismatch. The rows after a semicolon are the project's own rows in `signoff/sampler.toml`, held by CI on the same runs as the specification's rows, with margin for the summing-node capacitance that the drawn signal path will add. The OTA was resized for them: the input pair is 144/0.35 (50 um^2) for a larger feedback factor (0.76 at tt in place of 0.72), the tail carries 250 uA with the output branches at 1.06 times the half tail, the folding sinks are at l = 1.8 um, and 0.5 pF of the hold load moved from the output capacitors to the CMFB's sense capacitors (`doc/notes/hold_noise_sinks.md`, `doc/notes/sink_gate_startup.md`). The summing-node lines are shielded, which takes the coupling from each summing node to its own output from 1.74 fF to 0.013 fF (`doc/notes/summing_node_shield.md`) and the held error from 0.137 % to 0.041 % at worst. The offset over 100 fixed-seed samples at tt, from `make mismatch` outside CI, is 1.74 mV; the datasheet gives that run's spread of the spectrum and the held error, whose offset and gain error the function post prints apart. Three crossings of the ranges beyond the sign-off corners were run once outside CI on the resized core, and every row held (`doc/crossings.md`).
 
 The extracted core carries 2,881 fF of wiring capacitance (pex figure of `signoff run signoff/ota_core.toml`), of which 22.7 fF sit on each summing node and 194 to 197 fF on each output (summed from Magic's netlist). The noise figure is an estimate, because ngspice has no periodic noise analysis: it adds the .noise of the hold configuration, integrated from 1 kHz to 10 GHz, to the track-phase noise of the charge on the sampling capacitors referred to the output.
 
@@ -88,7 +90,7 @@ The cell `ota_core` also brings out its bias lines (`vbtail vbp vbpc vbnc vbn vc
 | `circuits/clock_gen.spice` | input buffer, NOR non-overlap generator and phase drivers |
 | `circuits/sampler.spice` | top level |
 
-Devices are sized from the gm/ID tables in `sizing/tables/`, which `sizing/gmid.py` sweeps in ngspice (`make sizing`). Each size carries its reason beside the device. Design failures met on the way and their fixes are in `doc/notes/`, and the design review's findings are in `doc/design_review.rst`.
+The benches are in `benches/` and their posts in `measure/`; `measure/stress.py` reads every device's terminal voltages from the stress bench. Devices are sized from the gm/ID tables in `sizing/tables/`, which `sizing/gmid.py` sweeps in ngspice (`make sizing`). Each size carries its reason beside the device. Design failures met on the way and their fixes are in `doc/notes/`, and the design review's findings are in `doc/design_review.rst`.
 
 ## Running
 
@@ -101,4 +103,4 @@ make sim     # the function bench at the typical corner: held levels and the wor
 make test    # pytest on the measurement code and the model, in a venv under build/
 ```
 
-`make layout` writes the core's GDS, `make extract` the merged netlist of it that the sampler benches simulate, `make plots` the datasheet's plots and the layout picture from their own runs, `make stress` the stress bench at 1.98 V over every process with res and cap low and high at 0 C and 100 C (a copy of the configuration with those corners, written by `benches/crossings.py`), `make mismatch` the fixed-seed mismatch runs of the spectrum, the held error and the offset, and `make check-switch` the model's switch step at each corner. `make stress` and `make mismatch` run outside CI and take about 20 and 110 CPU-minutes; `JOBS=4` runs four ngspice processes at once. `make signoff` runs the whole sign-off, and `.ci/run` is the CI job (tests, layout and extraction, `signoff run` on each configuration in `signoff/`, and the pending list).
+`make layout` writes the core's GDS, `make extract` the merged netlist of it that the sampler benches simulate, `make plots` the datasheet's plots and the layout picture from their own runs, `make stress` the stress bench at 1.98 V over every process with res and cap low and high at 0 C and 100 C (a copy of the configuration with those corners, written by `benches/crossings.py`), `make mismatch` the fixed-seed mismatch runs of the spectrum, the held error and the offset, and `make check-switch` the model's switch step at each corner. `make stress` and `make mismatch` run outside CI and take about 20 and 80 CPU-minutes; `JOBS=4` runs four ngspice processes at once. `make signoff` runs the whole sign-off, and `.ci/run` is the CI job (tests, layout and extraction, `signoff run` on each configuration in `signoff/`, and the pending list). On a clean clone with an empty HOME on 8 cores, `.ci/run` of this tree took 762 s and 5,299 CPU-seconds (user plus sys), 245 yardsticks against the 21.6 CPU-seconds of `yardstick` on the same machine.

@@ -20,7 +20,7 @@ The sign-off corners pair slow process with high resistance and capacitance and 
 | startup, iref on time / 500 ns late (ns) | at most 1000 | 290 / 890 (290 / 790) | 290 / 790 (290 / 790) | 290 / 790 (190 / 690) |
 | offset (sigma of 30 samples, mV) | at most 3 | 1.85 (2.19) | 1.90 (2.25) | 1.77 (2.08) |
 
-The figures are from the extracted core after its resizing for margin (`doc/notes/hold_noise_sinks.md`), run once with `signoff sim` on a copy of `signoff/sampler.toml` that adds the three corners. In brackets are the figures of the schematic before the core was drawn. At ff_hot_low the held error (0.054 %) and the gain (62.0 dB) are the worst of any corner or crossing, because fast process at the low supply and 100 C leaves the stack devices the least drain voltage, and the start-up with `iref` late takes one sample longer than at the sign-off corners.
+The figures are from the extracted core after its resizing for margin (`doc/notes/hold_noise_sinks.md`), run once with `signoff sim` on a copy of `signoff/sampler.toml` that adds the three corners. In brackets are the figures of the schematic before the core was drawn. The crossings were not run again after the clock generator and the bootstrap switch were mended for device voltages; `make stress` runs the stress bench at every process with res and cap low and high at 1.98 V (datasheet, section Device voltages at 1.98 V). At ff_hot_low the held error (0.054 %) and the gain (62.0 dB) are the worst of any corner or crossing, because fast process at the low supply and 100 C leaves the stack devices the least drain voltage, and the start-up with `iref` late takes one sample longer than at the sign-off corners.
 
 The noise and gain benches were run at ff_hot_low only, because fast process with low capacitance and the low supply is their worst crossing. At ff_hot_low the gain bench first failed its own check, with the output common mode 35 mV from vocm in the first measured hold, because two warm-up cycles left the CMFB short of its final state. The bench then had six warm-up cycles and read 10 mV there. On the resized core, whose CMFB refresh takes back a smaller part of a common-mode error each cycle, six cycles left 19.4 mV at the first read there, so the bench now has twelve and reads 7.0 mV.
 

@@ -57,23 +57,25 @@ The drawn cell `ota_core` also brings out its bias lines (`vbtail`, `vbp`, `vbpc
 
 ## Performance
 
-The figures are from one `signoff run signoff/sampler.toml` of this tree in CI, with reltol 1e-5 and vntol 1e-7, and reltol 1e-6 in the model's record and block runs. Every sampler bench simulates `ota_core` from its extracted layout (Magic's netlist with its wiring capacitance and each device's fingers merged), and the other blocks from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C, res and cap high), ss_cold (1.62 V, 0 C, res and cap high) and ff_cold (1.98 V, 0 C, res and cap low). Stretch rows are printed and gate nothing. The rows named after a semicolon are the project's own margin rows, which CI holds on the same runs. In brackets is the figure of the extracted core before its resizing for margin, from the CI run of the previous release.
+The figures are from one `signoff run signoff/sampler.toml` of this tree in CI, with reltol 1e-5 and vntol 1e-7, and reltol 1e-6 in the model's record and block runs. Every sampler bench simulates `ota_core` from its extracted layout (Magic's netlist with its wiring capacitance and each device's fingers merged), and the other blocks from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C, res and cap high), ss_cold (1.62 V, 0 C, res and cap high) and ff_cold (1.98 V, 0 C, res and cap low). Stretch rows are printed and gate nothing. The rows named after a semicolon are the project's own margin rows, which CI holds on the same runs. In brackets is the figure from the CI run of the previous release, before the clock generator and the bootstrap switch were mended for device voltages. The device_voltage row runs at 1.98 V and at 0 C and 100 C, and settle_30ns_mismatch at ss_hot alone, each for CI's budget.
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| function_tt, function; function_margin | held error, worst of nine levels from -0.6 to +0.6 V in both orders (% of full scale) | at most 1; at most 0.07 | 0.034 (0.123) | 0.041 (0.125) | 0.032 (0.114) | 0.036 (0.137) |
-| settle_40ns | full-scale step, error 40 ns after the hold edge (% of final value) | at most 0.1 | 0.0003 (0.0022) | 0.0027 (0.0159) | 0.0008 (0.0062) | 0.0002 (0.0008) |
-| settle_30ns, stretch; settle_30ns_margin | the same, 30 ns after the hold edge (%) | at most 0.1; at most 0.08 | 0.0056 (0.046) | 0.046 (0.192) | 0.022 (0.107) | 0.0013 (0.015) |
-| sfdr | 64-sample coherent record at 4.84 MHz, 1.1 V peak-to-peak differential (dB) | at least 60 | 105.0 (101.0) | 93.0 (88.8) | 102.3 (97.0) | 109.7 (105.9) |
-| noise; noise_margin | total differential output noise at 100 C (uV rms) | at most 250; at most 225 | 198 (228) | 191 (220) | 191 (220) | 208 (238) |
-| ota_gain | OTA open-loop gain, least over the output swing, in the clocked sampler (dB) | at least 60 | 67.3 (67.5) | 62.8 (63.3) | 66.7 (66.8) | 67.7 (67.8) |
-| hold_pm | phase margin of the hold loop (deg) | at least 60 | 81.8 (82.9) | 83.1 (84.1) | 83.3 (84.6) | 80.5 (81.9) |
-| cm_overshoot | output common-mode step, overshoot (%) | at most 10 | 0.96 (0) | 0 (0) | 3.17 (0.30) | 0.93 (0.004) |
-| offset | input-referred offset with charge injection, sigma of 30 fixed-seed mismatch samples (mV) | at most 3 | 1.82 (1.53) | | | |
-| power; power_margin | supply power with the reference current (mW) | at most 2.5; at most 1.25 | 1.163 (0.974) | | | |
-| startup | ready time after the supply ramp, `iref` on time / 500 ns late (ns) | at most 1000 | 290 / 790 (290 / 790) | 290 / 790 (290 / 790) | 290 / 790 (290 / 790) | 290 / 790 (290 / 690) |
-| model_sfdr | model SFDR against the transistors' on the sfdr record at reltol 1e-6 (dB) | at most 3 | 0.91 (0.95) | 0.85 (0.60) | 0.01 (0.35) | 0.89 (0.97) |
-| model_sndr, stretch | model SNDR of a 4096-sample record with noise at 100 C (dB) | at least 59 | 65.8 (64.6) | 66.1 (64.9) | | 65.4 (64.2) |
+| function_tt, function; function_margin | held error, worst of nine levels from -0.6 to +0.6 V in both orders (% of full scale) | at most 1; at most 0.07 | 0.034 (0.034) | 0.041 (0.041) | 0.032 (0.032) | 0.036 (0.036) |
+| settle_40ns | full-scale step, error 40 ns after the hold edge (% of final value) | at most 0.1 | 0.0001 (0.0003) | 0.0029 (0.0027) | 0.0008 (0.0008) | 0.0001 (0.0002) |
+| settle_30ns, stretch; settle_30ns_margin | the same, 30 ns after the hold edge (%) | at most 0.1; at most 0.08 | 0.0061 (0.0056) | 0.052 (0.046) | 0.026 (0.022) | 0.0011 (0.0013) |
+| sfdr | 64-sample coherent record at 4.84 MHz, 1.1 V peak-to-peak differential (dB) | at least 60 | 105.9 (105.0) | 93.0 (93.0) | 102.7 (102.3) | 110.7 (109.7) |
+| noise; noise_margin | total differential output noise at 100 C (uV rms) | at most 250; at most 225 | 198 (198) | 191 (191) | 191 (191) | 208 (208) |
+| ota_gain | OTA open-loop gain, least over the output swing, in the clocked sampler (dB) | at least 60 | 67.3 (67.3) | 62.8 (62.8) | 66.7 (66.7) | 67.7 (67.7) |
+| hold_pm | phase margin of the hold loop (deg) | at least 60 | 81.8 (81.8) | 83.2 (83.1) | 83.4 (83.3) | 80.6 (80.5) |
+| cm_overshoot | output common-mode step, overshoot (%) | at most 10 | 0.98 (0.96) | 0 (0) | 3.53 (3.17) | 0.97 (0.93) |
+| offset | input-referred offset with charge injection, sigma of 30 fixed-seed mismatch samples (mV) | at most 3 | 1.85 (1.82) | | | |
+| power; power_margin | supply power with the reference current (mW) | at most 2.5; at most 1.25 | 1.179 (1.163) | | | |
+| startup | ready time after the supply ramp, `iref` on time / 500 ns late (ns) | at most 1000 | 290 / 790 (290 / 790) | 290 / 790 (290 / 790) | 290 / 790 (290 / 790) | 290 / 790 (290 / 790) |
+| model_sfdr | model SFDR against the transistors' on the sfdr record at reltol 1e-6 (dB) | at most 3 | 1.21 (0.91) | 0.94 (0.85) | 0.44 (0.01) | 0.34 (0.89) |
+| model_sndr, stretch | model SNDR of a 4096-sample record with noise at 100 C (dB) | at least 59 | 65.8 (65.8) | 66.2 (66.1) | | 65.4 (65.4) |
+| device_voltage | largest \|Vgs\|, \|Vgd\| or \|Vds\| of any MOS device after a 1 us supply ramp with the clock held, at 1.98 V, 0 C / 100 C (V) | at most 2.03 | | | 2.028 / 2.023 | 2.024 / 2.019 |
+| settle_30ns_mismatch | the same as settle_30ns, worst of 10 fixed-seed mismatch samples (%) | at most 0.08 | | 0.074 | | |
 
 The function and function_tt rows read the same bench, and function_tt is judged at tt alone. The noise rows run at 100 C at every corner, so ss_hot and ss_cold differ only in name there, and model_sndr runs at 100 C at tt, ss_hot and ff_cold only. Offset and power are judged at tt only. The noise figure is an estimate (see Noise). The open-loop gain of `ota_core` alone on its extracted layout, held by a bench servo at each output level, is the row ota_gain of `signoff run signoff/ota_core.toml`: 67.4 dB at tt, 63.2 at ss_hot, 66.9 at ss_cold and 67.5 at ff_cold, against the same 60 dB.
 
@@ -85,8 +87,8 @@ The Python model (document Model of the sampler) follows one held sample through
 
 | SFDR (dB) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| transistors, sfdr record at reltol 1e-6 | 105.29 | 92.94 | 102.41 | 110.04 |
-| model, same record | 106.19 | 93.78 | 102.39 | 110.92 |
+| transistors, sfdr record at reltol 1e-6 | 106.04 | 93.00 | 102.68 | 111.04 |
+| model, same record | 107.25 | 93.94 | 103.12 | 111.38 |
 
 ## Power
 
@@ -114,6 +116,21 @@ Every figure is the largest over the whole run after the ramp, and each is withi
 The voltage doubler of each bootstrapped switch (`xmq1`, `xmq2`) pumps its nodes to about twice vdd, 3.74 V, so its devices carry up to 3.87 V from gate to bulk and from bulk to source, against the kit's -1.95 V for Vbs, and the recharge device `xmt` 3.75 V; between their own terminals the three stay at 1.90 V or less. The gates of the main switches rise to 3.23 V with |Vgs| and |Vgd| within the row. The MIM capacitors carry 2.00 V at most, and no poly resistor more than 0.55 V.
 
 Before the mends of this release the same `make stress` read 2.311 to 2.532 V, worst at sf, 100 C, res and cap high: |Vgs| of the recharge device `xmt` of an input switch at the first hold edge after the held clock. In steady clocking the worst was 2.285 V across `xclk.xd1n` and `xclk.xd2n` at fs, 0 C. The causes and the mends are in the notes on the clock generator's nodes, the bootstrap switch's bottom plate, its doubler at start-up and its gate discharge (`doc/notes/clock_d1_kick.md`, `bootstrap_bot_dip.md`, `doubler_start.md`, `gate_discharge_turnoff.md`).
+
+## Mismatch
+
+`make mismatch` runs three benches through `signoff sim` on `signoff/sampler.toml` with fixed-seed mismatch samples, outside CI, on the extracted `ota_core` and the other blocks' schematics. The held error, offset and gain error come from the function bench, whose post fits a straight line to the held against the sampled levels: held = (1 + gain error) sampled + offset, both differential. The offset is that of the output, which equals the input-referred offset at the sampler's unity gain.
+
+| bench, corner | samples | figure | without mismatch | least | greatest | sigma |
+|---|---|---|---|---|---|---|
+| sfdr, ss_hot | 10 | SFDR (dB) | 92.99 | 91.86 | 94.10 | 0.64 |
+| sfdr, tt | 10 | SFDR (dB) | 105.95 | 105.01 | 106.61 | 0.45 |
+| function, ss_hot | 10 | held error, worst level (% of full scale) | 0.041 | 0.083 | 0.371 | 0.087 |
+| function, ss_hot | 10 | offset (mV) | 0.002 | -1.22 | 3.96 | 1.58 |
+| function, ss_hot | 10 | gain error (%) | -0.077 | -0.082 | -0.074 | 0.002 |
+| offset, tt | 100 | offset with charge injection (mV) | | -5.14 | 4.21 | 1.74 |
+
+The held error with mismatch is almost all offset: at the worst sample, 0.371 % of full scale, the offset is 3.96 mV (0.33 %). The converter behind the sampler calibrates the offset, and the gain error moves by 0.002 % (sigma) from sample to sample. The row settle_30ns_mismatch holds every one of 10 samples at ss_hot to 0.08 % in CI (see Performance).
 
 ## Start-up
 
@@ -147,13 +164,13 @@ The layout of `ota_core`, drawn by `make layout`. It covers 37,355 um^2, the fig
 
 ## Limits of use
 
-- Every performance row runs at an input common mode of 0.9 V. The ends of the ±0.1 V range were run only in the device-voltage runs at 1.98 V, which judge no accuracy.
+- Every performance row runs at an input common mode of 0.9 V. The upper end of the ±0.1 V range was run only in the stress bench at 1.98 V, which judges no accuracy, and the lower end only in the device-voltage runs of the previous release.
 - Only `ota_core` is drawn and extracted. The bootstrapped switches, the sampling network with its 1 pF capacitors and the clock generator are simulated from their schematics with estimated wire loads, including the plate-to-substrate capacitance of each MIM capacitor, which the kit's model lacks. Their layouts will add capacitance on the summing nodes, which the margin rows leave room for.
 - The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
-- Mismatch enters only the offset row, 30 fixed-seed samples at tt, and one run of 100 samples outside CI (1.74 mV). At one standard error 30 samples estimate a sigma within about 13 %. Every other figure is without mismatch.
+- Mismatch enters the offset row (30 samples at tt) and the settle_30ns_mismatch row (10 samples at ss_hot) in CI, and the spectrum, the held error and the offset in `make mismatch` (see Mismatch). At one standard error 10 samples estimate a sigma within about 24 % and 30 within about 13 %. The other rows are without mismatch.
 - `signoff/pending` lists no unmet row. It lists the cells that are not built yet: the drawn bootstrap switch and sampling network, and the OTA without bias of a second channel.
 - The model leaves out the static offset, memory between samples and even-order settling errors, and its sampling instant differed from the transistors' by 46 to 69 ps on the core before its resizing (document Model of the sampler, section What the model leaves out).
-- The device voltages at 1.98 V were not judged against the kit's reliability limits. The boosted gates and the doubler nodes rise above vdd by design, and the clock generator's delay node overshoots both rails, which puts 2.26 V across two of its devices, above the 1.98 V supply.
+- Every MOS device stays within 2.03 V between its terminals at 1.98 V, the supply plus 50 mV, which is 80 mV beyond the kit's documented 1.95 V range for its 1.8 V devices (see Device voltages at 1.98 V). The doubler of each bootstrapped switch holds up to 3.87 V from gate to bulk and from bulk to source, beyond the kit's -1.95 V for Vbs. Both were judged only at an input common mode of 1.0 V and with a 1 us supply ramp.
 - Only a 10 MS/s clock with a 50 % duty cycle was run, apart from one hold stretched to 1 us in the settle bench, and only a 1 us supply ramp in the startup row.
 - The sign-off corners pair slow process with high resistance and capacitance and fast process with low. Three further crossings were run once outside CI on the resized extracted core (Crossings of the ranges), where the held error (0.054 %) and the gain (62.0 dB) are worst at ff, 1.62 V, 100 C with res and cap low. Fast process at 1.98 V and 100 C was run only in the device-voltage runs.
 - The pins are core-level nets. The IP contains no ESD protection and no pad drivers.

@@ -32,20 +32,20 @@ The network, hold and record runs use reltol 1e-6, because the spur at ff_cold i
 
 ## Results
 
-The figures are from `signoff sim` of the benches `model` and `model_long` at each corner on this tree, with the extracted core; CI's `signoff run` gives the same.
+The figures are from CI's `signoff run signoff/sampler.toml` of this tree, benches `model` and `model_long`, with the extracted core.
 
 | figure (dB) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| transistors' SFDR, sfdr record at reltol 1e-6 | 105.29 | 92.94 | 102.41 | 110.04 |
-| model's SFDR, same record | 106.19 | 93.78 | 102.39 | 110.92 |
-| model_sfdr, difference (at most 3) | 0.91 | 0.85 | 0.01 | 0.89 |
-| model_sndr, 4096 samples with noise at 100 C (stretch, at least 59) | 65.8 | 66.1 | | 65.4 |
+| transistors' SFDR, sfdr record at reltol 1e-6 | 106.04 | 93.00 | 102.68 | 111.04 |
+| model's SFDR, same record | 107.25 | 93.94 | 103.12 | 111.38 |
+| model_sfdr, difference (at most 3) | 1.21 | 0.94 | 0.44 | 0.34 |
+| model_sndr, 4096 samples with noise at 100 C (stretch, at least 59) | 65.8 | 66.2 | | 65.4 |
 
-model_sndr runs at tt, ss_hot and ff_cold only, because at 100 C ss_cold is the same simulation as ss_hot. Apart from DC and the fundamental, the model's held samples lie 0.15 uV rms (ff_cold) to 1.65 uV rms (ss_cold) from the transistors'. The fitted settling misses the hold run's reads at 40 ns by 0.07 to 0.37 uV rms, and the static step its settled levels by 0.08 to 1.46 uV rms.
+model_sndr runs at tt, ss_hot and ff_cold only, because at 100 C ss_cold is the same simulation as ss_hot. The misses that follow were read on the previous release, before the clock generator and the bootstrap switch were mended for device voltages, and were not read again. Apart from DC and the fundamental, the model's held samples lie 0.15 uV rms (ff_cold) to 1.65 uV rms (ss_cold) from the transistors'. The fitted settling misses the hold run's reads at 40 ns by 0.07 to 0.37 uV rms, and the static step its settled levels by 0.08 to 1.46 uV rms.
 
 ## Split of the static and the settling parts
 
-The settling residual 40 ns after the hold edge depends on the sample's level alone, because every hold starts from the reset output, so it adds to the third harmonic of the static transfer. `model/decks/split.sp` is the sfdr record with every hold stretched to 450 ns and the input at 0.96875 MHz, so that consecutive samples still advance by 31/64 of a cycle. `python3 -m model.bench split` runs it at reltol 1e-6 with the block runs and reads both records at 40 ns and at 440 ns. It was run once, outside CI, at ss_hot, where the residual is largest, with `signoff sim` on a copy of `signoff/sampler.toml` whose `model` bench runs that command (extracted core, resized).
+The settling residual 40 ns after the hold edge depends on the sample's level alone, because every hold starts from the reset output, so it adds to the third harmonic of the static transfer. `model/decks/split.sp` is the sfdr record with every hold stretched to 450 ns and the input at 0.96875 MHz, so that consecutive samples still advance by 31/64 of a cycle. `python3 -m model.bench split` runs it at reltol 1e-6 with the block runs and reads both records at 40 ns and at 440 ns. It was run once, outside CI, at ss_hot, where the residual is largest, with `signoff sim` on a copy of `signoff/sampler.toml` whose `model` bench runs that command (extracted core, resized), on the previous release before the device-voltage mends, and not run again.
 
 | SFDR at ss_hot (dB) | transistors | model |
 |---|---|---|
@@ -56,7 +56,7 @@ The settling residual costs the transistors 1.1 dB and the model 1.4 dB, and eac
 
 ## Comparison at another input
 
-`tests/cases/model_compare.sp` is the sfdr record at an input that no bench runs: bin 13 of 64 (2.03125 MHz) at 1.0 V peak-to-peak differential. `python3 -m model.bench compare tests/cases/model_compare.sp` runs it at reltol 1e-6 beside the block runs and the model on the same record. It was run once, outside CI, at ss_hot with `signoff sim` on a copy of `signoff/sampler.toml` whose `model` bench runs that command (extracted core, resized). The case stays listed whether or not it meets the 3 dB of model_sfdr.
+`tests/cases/model_compare.sp` is the sfdr record at an input that no bench runs: bin 13 of 64 (2.03125 MHz) at 1.0 V peak-to-peak differential. `python3 -m model.bench compare tests/cases/model_compare.sp` runs it at reltol 1e-6 beside the block runs and the model on the same record. It was run once, outside CI, at ss_hot with `signoff sim` on a copy of `signoff/sampler.toml` whose `model` bench runs that command (extracted core, resized), on the previous release before the device-voltage mends, and not run again. The case stays listed whether or not it meets the 3 dB of model_sfdr.
 
 | SFDR at ss_hot, bin 13, 1.0 Vppd (dB) | figure |
 |---|---|
@@ -72,12 +72,12 @@ The model and the transistors move together on the faulted copy, so model_sfdr i
 
 | figure at ss_hot (dB) | without the fault | with it |
 |---|---|---|
-| Ron over 0.55 to 1.25 V (ohm), switch run | 33.2 to 37.5 | 33.6 to 371.6 |
-| switch step alone, `make check-switch` | 129.8 | 70.5 |
-| transistors' SFDR, sfdr record at reltol 1e-6 | 92.94 | 79.70 |
-| model's SFDR, same record | 93.78 | 68.77 |
+| Ron over 0.55 to 1.25 V (ohm), switch run | 33.4 to 37.8 | 33.6 to 371.6 |
+| switch step alone, `make check-switch` | 129.9 | 70.6 |
+| transistors' SFDR, sfdr record at reltol 1e-6 | 93.00 | 79.70 |
+| model's SFDR, same record | 93.94 | 68.77 |
 
-At the other corners the switch step reads 128.2, 135.2 and 129.3 dB without the fault (tt, ss_cold, ff_cold) and 89.3, 81.5 and 110.3 dB with it. The figures with the fault are from `signoff sim` of the model bench at ss_hot in a patched copy of this tree and from `make check-switch` there. On the faulted copy the model misses the transistors by 10.9 dB, and its fits no longer describe the hold run: the settled levels lie 55 uV rms off the static step and the reads at 40 ns 93 uV rms off the settling fit. The leak acts over time, so the run's 250 ns holds most likely no longer stand for the record's 50 ns holds; no run has checked that.
+At the other corners the switch step reads 131.5, 141.0 and 129.6 dB without the fault (tt, ss_cold, ff_cold), from `make check-switch` of this tree. The switch step with the fault, 70.6 dB, is from `make check-switch` in a patched copy of this tree. The other figures with the fault, the faulted Ron and the two SFDRs of the table, and 89.3, 81.5 and 110.3 dB for the switch step at tt, ss_cold and ff_cold, are from `signoff sim` of the model bench and `make check-switch` in a patched copy of the previous release, before the switch was mended for device voltages, and were not run again. On the faulted copy the model misses the transistors by 10.9 dB, and its fits no longer describe the hold run: the settled levels lie 55 uV rms off the static step and the reads at 40 ns 93 uV rms off the settling fit. The leak acts over time, so the run's 250 ns holds most likely no longer stand for the record's 50 ns holds; no run has checked that.
 
 ## What the model leaves out
 
