@@ -26,18 +26,25 @@ FLAT_DEG = 3.0
 SETTLE_COLUMNS = ["clk", "outp", "outn", "ph2", "flip_vgs"]
 
 
-def _run_dir():
+def run_dir():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise ValueError("SIGNOFF_DIR is not set")
     return Path(folder)
 
 
-def _vdd():
+def run_vdd():
     text = os.environ.get("SIGNOFF_VDD")
     if not text:
         raise ValueError("SIGNOFF_VDD is not set")
     return positive("SIGNOFF_VDD", text)
+
+
+def print_report(lines, figures):
+    for line in lines:
+        print(line)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def _record(folder, name, columns, complex_values=False):
@@ -311,14 +318,11 @@ def main(argv=None):
         print(f"usage: python3 -m measure.post {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
-        lines, figures = BENCHES[argv[0]](_run_dir(), _vdd())
+        lines, figures = BENCHES[argv[0]](run_dir(), run_vdd())
     except ValueError as err:
         print(f"post {argv[0]}: {err}", file=sys.stderr)
         return 1
-    for line in lines:
-        print(line)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_report(lines, figures)
     return 0 if figures else 1
 
 

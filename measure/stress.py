@@ -8,14 +8,13 @@ from run.sp and cells.spice and judges every MOS device's |Vgs|, |Vgd| and
 MIM capacitors and poly resistors by the voltage across them.
 """
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .checks import positive
+from .post import print_report, run_dir, run_vdd
 
 ROOT = Path(__file__).resolve().parent.parent
 RAMP_END = 1e-6
@@ -352,9 +351,10 @@ def judge(folder, vdd, show=()):
         raise StressError("no time vector")
     vectors["0"] = np.zeros_like(t)
     edges = check_run(t, vectors, vdd)
-    everything = worst(devices, t, vectors, (RAMP_END, STOP))
     start = worst(devices, t, vectors, (RAMP_END, START))
     steady = worst(devices, t, vectors, (START, STOP))
+    # the two windows cover the whole run, and worst() lists the same quantities in the same order
+    everything = [max(a, b, key=lambda r: r["volts"]) for a, b in zip(start, steady)]
     lines = [f"{counts['mos']} MOS, {counts['cap']} MIM capacitors, {counts['res']} resistors, "
              f"{len(loads)} wire loads not judged; {t.size} points from {t[0] * 1e9:.0f} to "
              f"{t[-1] * 1e9:.0f} ns, {edges.size} hold edges from {edges[0] * 1e9:.1f} ns"]
@@ -383,19 +383,11 @@ def main(argv=None):
     args = ap.parse_args(argv)
     show = tuple(n for n in args.show.lower().split(",") if n)
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        text = os.environ.get("SIGNOFF_VDD")
-        if not folder or not text:
-            raise StressError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
-        vdd = positive("SIGNOFF_VDD", text)
-        lines, figures = judge(Path(folder), vdd, show)
+        lines, figures = judge(run_dir(), run_vdd(), show)
     except (StressError, ValueError) as err:
         print(f"stress: {err}", file=sys.stderr)
         return 1
-    for line in lines:
-        print(line)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_report(lines, figures)
     return 0
 
 
