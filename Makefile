@@ -6,6 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
 PLOTS := settle gain noise spectrum
+DRAWN := ota_core bootstrap_switch sampling_network
 # ngspice runs at once in the sweeps outside CI, one thread each
 JOBS := 2
 
@@ -27,12 +28,14 @@ check-switch:
 	python3 -m model.check_switch
 
 layout: $(PYTHON)
-	$(PYTHON) layout/ota_core.py build/gds/ota_core.gds
+	for cell in $(DRAWN); do $(PYTHON) layout/$$cell.py build/gds/$$cell.gds; done
 
 # the sampler benches simulate Magic's netlist with each device's fingers merged
 extract: layout
-	signoff extract signoff/ota_core.toml ota_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/ota_core.spice build/extracted/ota_core_merged.spice
+	for cell in $(DRAWN); do \
+	    signoff extract signoff/$$cell.toml $$cell; \
+	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice; \
+	done
 
 $(VENV)/.matplotlib: $(PYTHON)
 	$(VENV)/bin/pip install -q --no-cache-dir matplotlib
@@ -41,7 +44,7 @@ $(VENV)/.matplotlib: $(PYTHON)
 # two plots at once, each ngspice run on one thread; make plots PLOTS=gain remakes one
 plots: extract $(VENV)/.matplotlib
 	$(MAKE) -j2 $(PLOTS:%=plot-%)
-	$(PYTHON) layout/render.py build/gds/ota_core.gds doc/ota_core_layout.png
+	for cell in $(DRAWN); do $(PYTHON) layout/render.py build/gds/$$cell.gds doc/$${cell}_layout.png; done
 
 plot-settle:
 	signoff sim $(CONFIG) settle --corner ss_hot -j 1 --out build/plots/settle

@@ -1,9 +1,10 @@
 """Write a copy of the sampler's simulation set-up at the crossings of its ranges.
 
 The copy keeps the cells, layouts, spice options and the named benches of
-signoff/sampler.toml, drops the rows, and spans the processes tt, ss, sf, fs
-and ff at one supply, with res and cap low and with them high, at each
-temperature given. signoff sim runs its benches outside CI.
+signoff/sampler.toml (or of --config), drops the rows, and spans the
+processes tt, ss, sf, fs and ff at one supply, with res and cap low and with
+them high, at each temperature given; with --named it holds the three
+crossings of doc/crossings.md instead. signoff sim runs its benches outside CI.
 """
 import argparse
 import sys
@@ -11,6 +12,11 @@ import tomllib
 from pathlib import Path
 
 PROCESSES = ["tt", "ss", "sf", "fs", "ff"]
+NAMED = [
+    {"name": "ff_hot_low", "process": "ff", "vdd": 1.62, "temp": 100, "res": "low", "cap": "low"},
+    {"name": "ss_cold_rclow", "process": "ss", "vdd": 1.62, "temp": 0, "res": "low", "cap": "low"},
+    {"name": "ff_cold_rchigh", "process": "ff", "vdd": 1.98, "temp": 0, "res": "high", "cap": "high"},
+]
 
 
 def value(v):
@@ -42,9 +48,14 @@ def main(argv=None):
     ap.add_argument("out")
     ap.add_argument("benches", help="bench names, with commas between them")
     ap.add_argument("--config", default="signoff/sampler.toml")
-    ap.add_argument("--vdd", type=float, required=True)
-    ap.add_argument("--temps", required=True, help="degrees C, with commas between them")
+    ap.add_argument("--named", action="store_true", help="the three crossings of doc/crossings.md")
+    ap.add_argument("--vdd", type=float)
+    ap.add_argument("--temps", help="degrees C, with commas between them")
     args = ap.parse_args(argv)
+    if args.named == (args.vdd is not None or args.temps is not None) or \
+            (not args.named and (args.vdd is None or args.temps is None)):
+        print("crossings: give --named, or --vdd and --temps", file=sys.stderr)
+        return 2
     config = tomllib.loads(Path(args.config).read_text())
     limits = tomllib.loads(Path(config["include"]).read_text())
     benches = args.benches.split(",")
@@ -52,10 +63,14 @@ def main(argv=None):
     if len(found) != len(benches):
         print(f"crossings: benches {benches}, found {[b['name'] for b in found]}", file=sys.stderr)
         return 1
-    corners = crossing_corners(args.vdd, [int(t) for t in args.temps.split(",")])
+    if args.named:
+        corners = NAMED
+    else:
+        corners = crossing_corners(args.vdd, [int(t) for t in args.temps.split(",")])
     lines = ["# written by benches/crossings.py from " + args.config, ""]
     lines += [f"kind = {value(limits['kind'])}", f"kit = {value(limits['kit'])}", ""]
-    lines += table("models", limits["models"])
+    if "models" in limits:
+        lines += table("models", limits["models"])
     lines += table("library", config["library"])
     for cell in config.get("cell", []):
         lines += table("cell", cell, array=True)

@@ -38,7 +38,7 @@ xdap pa vss en_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.7 ad=0.122 as=0.122 pd=1
 xdbn pb en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * pb rises from en in 3.6 to 7 ns
 xdbp pb vss en vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 35 ff holds the kicks of the gates and of a and b to 52 mV beyond the rails
+* 35 ff holds the kicks of the gates and of a and b to 68 mV beyond the rails
 xcpa pa vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcpb pb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
@@ -46,14 +46,14 @@ xcpb pb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xmb2 vin g bot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bottom plate to vin from the enable edge, before xmb2 conducts; 2 um holds the
-* dip of bot at turn-on to 10 mV with 48 ff on bot, and 4 um slows the turn-on by 0.15 ns
+* dip of bot at turn-on to 12 mV, and 4 um slows the turn-on by 0.15 ns
 xmb3 vin en bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * top plate to gate, 4 um
 xmp top n g top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* gate of xmp. en kicks n above vdd at turn-on, and 9 ff on n holds the kick to
-* 27 mV; xmk is 1 um so that the capacitor slows the turn-on by 30 ps, not 0.3 ns.
+* gate of xmp. en kicks n above vdd at turn-on, and xcn holds the kick to
+* 24 mV; xmk is 1 um so that the capacitor slows the turn-on by 30 ps, not 0.3 ns.
 xmk n en bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn1 n g bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmo vdd en n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -71,16 +71,5 @@ xmoff m en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * 2.19 V across xmpr at ss, 1.98 V, 0 C; 2 um holds it to 1.89 V. In on xmh
 * holds m at vdd, so xmpr carries g - vdd.
 xmh vdd g m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire loads; cwire_bot stands for the mim bottom plate to substrate, which the kit model lacks
-cwire_g g vss 5f
-cwire_top top vss 5f
-cwire_bot bot vss 40f
-cwire_n n vss 1f
-cwire_a a vss 1f
-cwire_b b vss 1f
-cwire_m m vss 1f
-cwire_pa pa vss 1f
-cwire_pb pb vss 1f
 
 .ends bootstrap_switch

@@ -1,8 +1,14 @@
 .subckt sampling_network botp botn sump sumn outp outn vcm_in ph1 ph1_b ph1e ph1e_b vdd vss
 
-* sampling capacitors, 1.0 pF at tt; bottom plate (c1) on the driven side
-xcsp sump botp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcsn sumn botn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* sampling capacitors, four 11 x 11 units a side, 1.0 pF at tt; bottom plate (c1) on the driven side
+xcsp1 sump botp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsp2 sump botp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsp3 sump botp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsp4 sump botp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsn1 sumn botn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsn2 sumn botn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsn3 sumn botn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsn4 sumn botn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * top-plate switches to vcm_in, 150 ohm at ss 1.62 V 0 C
 xmtp sump ph1e vcm_in vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -15,13 +21,5 @@ xmdn sumn ph1e_b sumn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 * output reset, lvt so that it conducts at vocm at ss 1.62 V 0 C; 1.4 kohm there
 xmrn outp ph1 outn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmrp outp ph1_b outn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* wire loads; mim bottom plate to substrate is not in the kit model
-cwire_botp botp vss 25f
-cwire_botn botn vss 25f
-cwire_sump sump vss 5f
-cwire_sumn sumn vss 5f
-cwire_outp outp vss 10f
-cwire_outn outn vss 10f
 
 .ends sampling_network

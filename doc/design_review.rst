@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan, and the plan was fixed before the first circuit. A second reading of the plan later found two faults in the benches, a review of its layout section found two more (14 and 15), a review of its model section three (16 to 18), a review of the work after sign-off four on the margin (19 to 22), and reviews of the work orders and of the margin landing eight on CI's cost, device voltages and mismatch (23 to 30). The table keeps every finding with the test or run that covers it now.
+The plan was reviewed before design work by readers who had only the specification and the plan, and the plan was fixed before the first circuit. A second reading of the plan later found two faults in the benches, a review of its layout section found two more (14 and 15), a review of its model section three (16 to 18), a review of the work after sign-off four on the margin (19 to 22), and reviews of the work orders and of the margin landing eight on CI's cost, device voltages and mismatch (23 to 30) and three on the drawn signal path (31 to 33). The table keeps every finding with the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,18 @@ The plan was reviewed before design work by readers who had only the specificati
      - moderate
      - The mend acts at turn-on and is sized with 48 fF on ``bot`` for the drawn plate (dip 9.6 mV). ``make stress`` runs tt, ss, sf, fs and ff with res and cap low and high at 0 C and 100 C, and the datasheet records its table.
      - row device_voltage, ``make stress``
+   * - 31
+     - A drawn cell's own configuration would simulate the other cells from schematics that have lost their wire loads.
+     - moderate
+     - ``signoff/sampling_network.toml`` runs the sampler's function deck with ``sampling_network``, ``bootstrap_switch`` and ``ota_core`` from their layouts with ``parasitics = "c"``, and only the clock generator, which is not drawn and keeps its wire loads, from its schematic. The switch bench of ``signoff/bootstrap_switch.toml`` holds no other cell.
+     - the configurations of ``bootstrap_switch`` and ``sampling_network``
+   * - 32
+     - Once the switch was drawn, the fault ``boost_pfet_bulk`` would still have patched only the schematic, which then runs bare, and the drawn switch would never have been faulted.
+     - moderate
+     - The patch makes the slip in the schematic and in ``layout/bootstrap_switch.py`` (``xmp``'s well in a vdd ring), its entry has ``build = "make extract"``, lvs still matches, and ``make check-switch`` runs the model's switch step on the extracted switch.
+     - fault ``boost_pfet_bulk``
+   * - 33
+     - No order ran the new blocks at the crossings of the specification's ranges before the corners close.
+     - moderate
+     - The switch bench and the network's function bench ran once on the drawn cells at the three crossings of ``doc/crossings.md``, outside CI, and their figures are there.
+     - ``doc/crossings.md``

@@ -7,7 +7,7 @@ import numpy as np
 from .checks import positive
 from .loop import gain_at_level, loop_gain, phase_margin_deg
 from .figures import (NotReady, first_crossing, gain_offset, held_samples, hold_edges, ready_time,
-                      settle_error_pct, worst_error_pct)
+                      settle_error_pct, sfdr_db, worst_error_pct)
 from .post_sfdr import sfdr_from_file
 from .wrdata import read_wrdata
 
@@ -24,6 +24,9 @@ SWING = 0.6
 LEVEL_TOL = 5e-3
 FLAT_DEG = 3.0
 SETTLE_COLUMNS = ["clk", "outp", "outn", "ph2", "flip_vgs"]
+SWITCH_SAMPLES = 64
+# clock_gen's ph1 falls 0.31 to 0.68 ns after ph1e
+SWITCH_LEAD_MAX = 5e-9
 
 
 def run_dir():
@@ -264,6 +267,33 @@ def sfdr(folder, vdd):
     return [], {"sfdr_db": value}
 
 
+def switch(folder, vdd):
+    """SFDR of two bootstrap switches' differential sample, botp - botn.
+
+    The samples are taken at the last SWITCH_SAMPLES falls of ph1e through
+    vdd/2, the instant that bottom-plate sampling freezes the charge. The
+    enable en must still be high there and fall through vdd/2 within
+    SWITCH_LEAD_MAX after it, so that no sample holds the switch's own
+    charge injection.
+    """
+    t, v = _record(folder, "switch.txt", ["ph1e", "en", "botp", "botn"])
+    instants = hold_edges(t, v["ph1e"], vdd / 2)
+    if instants.size < SWITCH_SAMPLES:
+        raise ValueError(f"{instants.size} sampling instants, need {SWITCH_SAMPLES}")
+    instants = instants[-SWITCH_SAMPLES:]
+    falls = hold_edges(t, v["en"], vdd / 2)
+    nearest = falls[np.argmin(np.abs(falls[None, :] - instants[:, None]), axis=1)]
+    lead = nearest - instants
+    wrong = (lead <= 0) | (lead > SWITCH_LEAD_MAX)
+    if np.any(wrong):
+        k = int(np.argmax(wrong))
+        raise ValueError(f"en falls {lead[k] * 1e9:+.3f} ns from sampling instant {k}; it must fall "
+                         f"after ph1e, within {SWITCH_LEAD_MAX * 1e9:g} ns")
+    held = held_samples(t, v["botp"] - v["botn"], instants, 0.0)
+    lines = [f"en falls {np.min(lead) * 1e9:.3f} to {np.max(lead) * 1e9:.3f} ns after the sampling instant"]
+    return lines, {"sfdr_db": sfdr_db(held)}
+
+
 def loop(folder, vdd):
     """Phase margin of the differential hold loop, from Middlebrook's two injections.
 
@@ -309,7 +339,7 @@ def loop(folder, vdd):
 
 
 BENCHES = {"function": function, "settle": settle, "offset": offset, "startup": startup,
-           "cmfb": cmfb, "ota": ota, "gain": gain, "sfdr": sfdr, "loop": loop}
+           "cmfb": cmfb, "ota": ota, "gain": gain, "sfdr": sfdr, "switch": switch, "loop": loop}
 
 
 def main(argv=None):

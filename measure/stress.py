@@ -8,6 +8,7 @@ from run.sp and cells.spice and judges every MOS device's |Vgs|, |Vgd| and
 MIM capacitors and poly resistors by the voltage across them.
 """
 import argparse
+import fnmatch
 import re
 import sys
 from pathlib import Path
@@ -24,7 +25,9 @@ HOLDS = 20
 # the held clock's start and its first three cycles, against the steady clocking after them
 START = FIRST_HOLD + 300e-9
 EDGE_TOL = 5e-9
-CORE_SCHEMATIC = ["ota", "bias", "cmfb", "ota_core"]
+# drawn cells and the schematics that their extracted devices are named from
+DRAWN = {"ota_core": ["ota", "bias", "cmfb", "ota_core"], "bootstrap_switch": ["bootstrap_switch"],
+         "sampling_network": ["sampling_network"]}
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 CAP = re.compile(r"sky130_fd_pr__cap_mim_\w+$")
@@ -167,32 +170,66 @@ def device_key(device):
     return (device["model"], sizes, nets)
 
 
-def core_labels(cells, prefix, root=ROOT):
-    """Schematic names of the extracted ota_core's devices, by model, size and nets."""
-    if "ota_core" not in cells:
+def cell_labels(cells, cell, prefix, root=ROOT):
+    """Schematic names of an extracted cell's devices, by model, size and nets.
+
+    A device that merges several schematic devices of one model, length and
+    nets, with the sum of their widths, is named by all of them with '+'.
+    """
+    if cell not in cells:
         return {}
-    ports = cells["ota_core"]["ports"]
-    extracted, _ = flatten(cells, ["xcore"] + ports + ["ota_core"], "_", "")
+    ports = cells[cell]["ports"]
+    extracted, _ = flatten(cells, ["x"] + ports + [cell], "_", "")
     try:
-        text = "\n".join((root / "circuits" / f"{c}.spice").read_text() for c in CORE_SCHEMATIC)
+        text = "\n".join((root / "circuits" / f"{c}.spice").read_text() for c in DRAWN[cell])
     except OSError:
         return {}
-    schematic_cells, _ = subcircuits(text, "ota_core schematic")
-    schematic, _ = flatten(schematic_cells, ["xcore"] + ports + ["ota_core"], "_", "")
-    names = {}
+    schematic_cells, _ = subcircuits(text, f"{cell} schematic")
+    schematic, _ = flatten(schematic_cells, ["x"] + ports + [cell], "_", "")
+    names, merged = {}, {}
     for device in schematic:
-        names.setdefault(device_key(device), []).append(device["name"].replace("_", ".", 1))
+        name = device["name"].replace("_", ".", 1)
+        names.setdefault(device_key(device), []).append(name)
+        model, sizes, nets = device_key(device)
+        if device["kind"] == "mos" and sizes:
+            group = merged.setdefault((model, sizes[1], nets), [0.0, []])
+            group[0] += sizes[0]
+            group[1].append(name)
     labels = {}
     for device in extracted:
-        found = names.get(device_key(device), [])
+        key = device_key(device)
+        found = names.get(key, [])
         nodes = device["nodes"]
+        model, sizes, nets = key
+        group = merged.get((model, sizes[1], nets)) if device["kind"] == "mos" and sizes else None
         if len(found) == 1 and found[0] != device["name"]:
             labels[prefix + device["name"]] = found[0]
+        elif not found and group and len(group[1]) > 1 and abs(group[0] - sizes[0]) < 1e-3:
+            labels[prefix + device["name"]] = "+".join(group[1])
         elif device["kind"] == "mos" and nodes["d"] == nodes["g"] == nodes["s"]:
             labels[prefix + device["name"]] = "dummy"
         elif device["kind"] == "res" and len(found) != 1:
             labels[prefix + device["name"]] = "string bar"
     return labels
+
+
+def drawn_labels(cells, instance, root=ROOT):
+    """Schematic names of the devices of every drawn cell under the bench's instance."""
+    labels = {}
+    for words in cells.get(instance[-1], {"elements": []})["elements"]:
+        model = [w for w in words[1:] if "=" not in w][-1]
+        if words[0].startswith("x") and model in DRAWN:
+            labels.update(cell_labels(cells, model, f"{instance[0]}.{words[0]}.", root))
+    return labels
+
+
+def schematic_path(device, labels, instance):
+    """A device's name below the bench's instance, by its schematic name where it has one."""
+    path = device[len(instance) + 1:] if device.startswith(instance + ".") else device
+    label = labels.get(device)
+    if label and label not in ("dummy", "string bar"):
+        path = path.rsplit(".", 1)[0] + "." + label if "." in path else label
+    return path
 
 
 def read_raw(path):
@@ -309,11 +346,21 @@ def worst_lines(rows, labels):
     return lines
 
 
-def device_lines(rows, names, labels):
-    """Every quantity of each device whose last name is in NAMES."""
+def device_lines(rows, names, labels, instance="xdut"):
+    """Every quantity of each device that one of NAMES names.
+
+    A name without a dot is a device's last name, and one with dots a pattern
+    (fnmatch) of its schematic path below the bench's instance, as xsw*.xmt.
+    """
+    def named(device, name):
+        path = schematic_path(device, labels, instance)
+        if "." in name:
+            return fnmatch.fnmatchcase(path, name)
+        return name in (device.rsplit(".", 1)[-1], path.rsplit(".", 1)[-1])
+
     lines = []
-    chosen = sorted({r["device"] for r in rows if r["device"].rsplit(".", 1)[-1] in names})
-    missing = set(names) - {d.rsplit(".", 1)[-1] for d in chosen}
+    chosen = sorted({r["device"] for r in rows if any(named(r["device"], n) for n in names)})
+    missing = [n for n in names if not any(named(d, n) for d in chosen)]
     if missing:
         raise StressError(f"no device named {', '.join(sorted(missing))}")
     for device in chosen:
@@ -344,7 +391,7 @@ def judge(folder, vdd, show=()):
     counts = {kind: sum(d["kind"] == kind for d in devices) for kind in TERMINALS}
     if not all(counts.values()):
         raise StressError(f"device counts {counts}, a kind is missing")
-    labels = core_labels(cells, f"{instance[0]}.xcore.")
+    labels = drawn_labels(cells, instance)
     vectors = read_raw(folder / "stress.raw")
     t = vectors.pop("time", None)
     if t is None:
@@ -364,7 +411,7 @@ def judge(folder, vdd, show=()):
     lines += five_worst(everything, labels)
     if show:
         lines.append("named devices")
-        lines += device_lines(everything, show, labels)
+        lines += device_lines(everything, show, labels, instance[0])
     figures = {"vmax_v": top(everything, "mos", JUDGED)["volts"],
                "vmax_start_v": top(start, "mos", JUDGED)["volts"],
                "vmax_steady_v": top(steady, "mos", JUDGED)["volts"],

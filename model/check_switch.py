@@ -13,6 +13,8 @@ from .bench import RECORD_DECK, RECORD_SAMPLES, record_stimulus
 from .run import ROOT, SimulationError, run
 
 LIMITS = "signoff/sampler.limits.toml"
+# the drawn switch, as the sampler benches simulate it
+EXTRACTED = "build/extracted/bootstrap_switch_merged.spice"
 # the plan's share of the sfdr budget for the switch's Ron variation
 BOUND_DB = 72.0
 
@@ -64,7 +66,10 @@ def main():
     worst = None
     with tempfile.TemporaryDirectory(prefix="check_switch.") as tmp:
         folder = Path(tmp)
-        netlist = ROOT / "circuits/bootstrap_switch.spice"
+        netlist = ROOT / EXTRACTED
+        if not netlist.is_file():
+            print(f"check_switch: {EXTRACTED} is missing; make extract writes it", file=sys.stderr)
+            return 1
         for corner in corners:
             h = folder / f"{corner['name']}.spice"
             h.write_text(header(corner, pdk))

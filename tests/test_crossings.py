@@ -40,3 +40,21 @@ def test_unknown_bench_fails(tmp_path, monkeypatch, capsys):
                                     ({"vdd": 1.98, "temp": [0, 100]}, "{vdd = 1.98, temp = [0, 100]}")])
 def test_values(v, text):
     assert crossings.value(v) == text
+
+
+def test_named_crossings_of_an_analog_configuration(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "net.toml"
+    assert crossings.main([str(out), "function", "--config", "signoff/sampling_network.toml", "--named"]) == 0
+    copy = tomllib.loads(out.read_text())
+    assert copy["kind"] == "analog" and "models" not in copy
+    assert [c["name"] for c in copy["corner"]] == ["ff_hot_low", "ss_cold_rclow", "ff_cold_rchigh"]
+    assert copy["corner"][2] == {"name": "ff_cold_rchigh", "process": "ff", "vdd": 1.98, "temp": 0,
+                                 "res": "high", "cap": "high"}
+
+
+@pytest.mark.parametrize("args", [["--named", "--vdd", "1.98"], [], ["--vdd", "1.98"], ["--temps", "0"]])
+def test_set_of_corners_must_be_one(tmp_path, monkeypatch, args):
+    monkeypatch.chdir(ROOT)
+    assert crossings.main([str(tmp_path / "a.toml"), "stress"] + args) == 2
+    assert not (tmp_path / "a.toml").exists()

@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import phase_margin_deg, read_wrdata
+from measure import held_samples, hold_edges, phase_margin_deg, read_wrdata, sfdr_db
 from measure.post import main
+from measure.wrdata import vector_name
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
@@ -619,6 +620,121 @@ def test_sfdr_failures(tmp_path, capsys, monkeypatch):
     lines[300] = lines[300].rsplit(" ", 1)[0]
     path.write_text("\n".join(lines) + "\n")
     assert_fails("sfdr", tmp_path, capsys, monkeypatch, "sfdr.txt:301")
+
+
+# switch
+
+SWITCH_F = 31 / 64 * 10e6
+SWITCH_INSTANT = 50.381e-9
+SWITCH_LEAD = 0.458e-9
+SWITCH_COLUMNS = ["ph1e", "en", "botp", "botn"]
+
+
+def pulses(t, rises, falls):
+    """High from each rise to the next fall through vdd/2, RAMP edges, low before the first rise."""
+    knots, levels = [t[0]], [0.0]
+    for r, f in zip(rises, falls):
+        knots += [r - RAMP / 2, r + RAMP / 2, f - RAMP / 2, f + RAMP / 2]
+        levels += [0.0, VDD, VDD, 0.0]
+    knots.append(t[-1])
+    levels.append(0.0)
+    return np.interp(t, knots, levels)
+
+
+def switch_record(folder, hd3_dbc, cycles=68, lead=SWITCH_LEAD, even=0.01, injection=0.13):
+    """Bottom plates that track a bin-31 tone with a differential third harmonic of hd3_dbc and
+    an even harmonic common to both sides, sampled at each fall of ph1e.
+
+    At each fall of en the plates freeze until the next rise, and a step of -5 mV plus
+    injection times the cube of the held difference, split between the sides, comes in
+    as the switch's own charge injection would: a quarter at once, the rest in 150 ps.
+    """
+    stop = cycles * 100e-9
+    t = np.arange(0, stop + STEP / 2, STEP)
+    k = np.arange(cycles)
+    instants = SWITCH_INSTANT + k * 100e-9
+    en_rises, en_falls = 1.372e-9 + k * 100e-9, instants + lead
+    ph1e = pulses(t, 1.066e-9 + k * 100e-9, instants)
+    en = pulses(t, en_rises, en_falls)
+
+    def tone(x):
+        phase = 2 * np.pi * SWITCH_F * x + 0.3
+        return (0.55 * np.sin(phase) + 0.55 * 10 ** (hd3_dbc / 20) * np.sin(3 * phase + 1.1),
+                even * np.sin(2 * phase + 0.7))
+
+    d, cm = tone(t)
+    last = np.searchsorted(en_falls, t, side="right") - 1
+    held = (last >= 0) & (t < 1.372e-9 + (last + 1) * 100e-9)
+    d_held, cm_held = tone(en_falls[last])
+    d = np.where(held, d_held, d)
+    cm = np.where(held, cm_held, cm)
+    start = en_falls[np.maximum(last, 0)] - 50e-12
+    share = np.clip((t - start) / 200e-12, 0, 1) * held
+    step = share * injection * d_held ** 3
+    botp = 0.9 + cm + d / 2 + share * -5e-3 + step / 2
+    botn = 0.9 + cm - d / 2 + share * -5e-3 - step / 2
+    vectors = {"v(ph1e)": ph1e, "v(en)": en, "v(botp)": botp, "v(botn)": botn}
+    return wrdata(folder / "switch.txt", "time", t, vectors)
+
+
+@pytest.mark.parametrize("hd3", [-70.0, -85.0])
+def test_switch_known_sfdr(tmp_path, capsys, monkeypatch, hd3):
+    switch_record(tmp_path, hd3)
+    rc, figures, captured = run("switch", tmp_path, capsys, monkeypatch)
+    assert rc == 0, captured.err
+    assert figures == {"sfdr_db": pytest.approx(-hd3, abs=0.1)}
+    assert "en falls 0.458 to 0.458 ns after the sampling instant" in captured.out
+
+
+def test_switch_reads_at_the_sampling_instant(tmp_path, capsys, monkeypatch):
+    # the whole injection step is a -40 dBc third harmonic, and a quarter of it is in at the fall of en
+    path = switch_record(tmp_path, -70.0)
+    t, v = read_wrdata(path, SWITCH_COLUMNS)
+    edges = hold_edges(t, v["en"], VDD / 2)[-64:]
+    for delay, most in ((0.0, 55.0), (1e-9, 41.0)):
+        assert sfdr_db(held_samples(t, v["botp"] - v["botn"], edges, delay)) < most
+    # each side alone carries the -29 dBc even harmonic, and p plus n nothing but it
+    at = hold_edges(t, v["ph1e"], VDD / 2)[-64:]
+    assert sfdr_db(held_samples(t, v["botp"], at, 0.0)) < 30.0
+    assert sfdr_db(held_samples(t, v["botp"] + v["botn"], at, 0.0)) > 90.0
+    rc, figures, _ = run("switch", tmp_path, capsys, monkeypatch)
+    assert rc == 0
+    assert figures["sfdr_db"] == pytest.approx(70.0, abs=0.1)
+
+
+def test_switch_failures(tmp_path, capsys, monkeypatch):
+    assert_fails("switch", tmp_path, capsys, monkeypatch, "cannot read")
+
+    switch_record(tmp_path, -70.0, cycles=63)
+    assert_fails("switch", tmp_path, capsys, monkeypatch, "63 sampling instants")
+
+    # en falling before ph1e holds the injection in every sample
+    switch_record(tmp_path, -70.0, lead=-SWITCH_LEAD)
+    assert_fails("switch", tmp_path, capsys, monkeypatch, "must fall after ph1e")
+
+    path = switch_record(tmp_path, -70.0)
+    text = path.read_text()
+    path.write_text(text.replace("v(botp) v(botn)", "v(botn) v(botp)", 1))
+    assert_fails("switch", tmp_path, capsys, monkeypatch, "header")
+
+    lines = text.splitlines()
+    lines[20000] = lines[20000].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails("switch", tmp_path, capsys, monkeypatch, "switch.txt:20001")
+
+    lines[20000] = lines[20001].rsplit(" ", 1)[0]
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails("switch", tmp_path, capsys, monkeypatch, "switch.txt:20001")
+
+
+def test_switch_deck_writes_what_the_post_reads():
+    deck = (ROOT / "benches/switch.sp").read_text().splitlines()
+    saved = [line.split()[1:] for line in deck if line.startswith("save ")]
+    written = [line.split()[1:] for line in deck if line.startswith("wrdata ")]
+    assert len(saved) == 1 and len(written) == 1
+    assert written[0][0] == "switch.txt"
+    assert [vector_name(x) for x in written[0][1:]] == SWITCH_COLUMNS
+    assert saved[0] == written[0][1:]
 
 
 # loop

@@ -191,7 +191,7 @@ def test_core_labels_by_model_size_and_nets(tmp_path):
     for cell, text in SCHEMATIC.items():
         (tmp_path / "circuits" / f"{cell}.spice").write_text(text)
     cells, _ = stress.subcircuits(EXTRACTED, "extracted")
-    labels = stress.core_labels(cells, "xdut.xcore.", tmp_path)
+    labels = stress.cell_labels(cells, "ota_core", "xdut.xcore.", tmp_path)
     assert labels == {
         # drain and source swapped
         "xdut.xcore.x0": "xota.xm1",
@@ -202,6 +202,53 @@ def test_core_labels_by_model_size_and_nets(tmp_path):
         "xdut.xcore.x6": "string bar",
         "xdut.xcore.x7": "dummy",
     }
+
+
+SWITCH = """\
+.subckt bootstrap_switch vin vout en vss
+xmsa vin g vout vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
+xmsb vout g vin vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
+xmk n en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xmo n en g vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends bootstrap_switch
+"""
+
+SAMPLER = """\
+.subckt bootstrap_switch vin vout en vss
+X0 vin g vout vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2
+X1 vss en n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X2 n en g vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+.ends bootstrap_switch
+.subckt sampler a b en vss
+xswa a b en vss bootstrap_switch
+xswb b a en vss bootstrap_switch
+xclk a en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends sampler
+"""
+
+
+def test_drawn_labels_name_merged_fingers_under_each_instance(tmp_path):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "bootstrap_switch.spice").write_text(SWITCH)
+    cells, _ = stress.subcircuits(SAMPLER, "extracted")
+    labels = stress.drawn_labels(cells, ["xdut", "a", "b", "en", "0", "sampler"], tmp_path)
+    # x2 is twice xmo's width, so it is no merge of it
+    assert labels == {"xdut.xswa.x0": "xmsa+xmsb", "xdut.xswa.x1": "xmk",
+                      "xdut.xswb.x0": "xmsa+xmsb", "xdut.xswb.x1": "xmk"}
+
+
+def test_device_lines_by_pattern_of_the_schematic_path():
+    v = mos_vectors()
+    names = ["xdut.xswa.x1", "xdut.xswb.x1", "xdut.xcore.x5", "xdut.xclk"]
+    rows = stress.worst([mos(n) for n in names], T, v, (0.0, 1e-6))
+    labels = {"xdut.xswa.x1": "xmk", "xdut.xswb.x1": "xmk", "xdut.xcore.x5": "xota.xmk"}
+    shown = [line.split(":")[0].strip() for line in stress.device_lines(rows, ("xsw*.xmk",), labels)]
+    assert shown == ["xdut.xswa.x1 (xmk)", "xdut.xswb.x1 (xmk)"]
+    shown = [line.split(":")[0].strip() for line in stress.device_lines(rows, ("xmk",), labels)]
+    assert shown == ["xdut.xcore.x5 (xota.xmk)", "xdut.xswa.x1 (xmk)", "xdut.xswb.x1 (xmk)"]
+    assert len(stress.device_lines(rows, ("xcore.*",), labels)) == 1
+    with pytest.raises(StressError, match="no device named xsw.xmk"):
+        stress.device_lines(rows, ("xsw.xmk",), labels)
 
 
 # worst voltages
