@@ -47,7 +47,7 @@ plots: extract $(VENV)/.matplotlib
 	for cell in $(DRAWN); do $(PYTHON) layout/render.py build/gds/$$cell.gds doc/$${cell}_layout.png; done
 
 plot-settle:
-	signoff sim $(CONFIG) settle --corner ss_hot -j 1 --out build/plots/settle
+	signoff sim $(CONFIG) settle --corner ss_hot --samples 0 -j 1 --out build/plots/settle
 	$(PYTHON) doc/plots.py settle
 
 plot-gain:

@@ -56,17 +56,27 @@ def deck_setting(folder, key):
     raise PlotError(f"{folder / 'run.sp'}: no '{prefix}' line")
 
 
+# the drawn cells, as the Makefile's DRAWN
+DRAWN = ["ota_core", "bootstrap_switch", "sampling_network"]
+
+
 def core_view(out):
-    """Whether the run simulated the extracted ota_core or its schematic."""
+    """Which drawn cells the run simulated extracted and which from their schematics."""
     netlists = out / "netlists"
-    extracted = netlists / "ota_core.spice"
-    if extracted.is_file():
-        if "extracted" not in extracted.read_text()[:200]:
-            raise PlotError(f"{extracted} does not say it is extracted")
-        return "extracted ota_core"
-    if (netlists / "ota_core.schematic.spice").is_file():
-        return "schematic ota_core"
-    raise PlotError(f"no ota_core netlist under {netlists}")
+    views = []
+    for cell in DRAWN:
+        extracted = netlists / f"{cell}.spice"
+        if extracted.is_file():
+            if "extracted" not in extracted.read_text()[:200]:
+                raise PlotError(f"{extracted} does not say it is extracted")
+            views.append(("extracted", cell))
+        elif (netlists / f"{cell}.schematic.spice").is_file():
+            views.append(("schematic", cell))
+    if not views:
+        raise PlotError(f"no netlist of {', '.join(DRAWN)} under {netlists}")
+    if len(views) == len(DRAWN) and all(v == "extracted" for v, _ in views):
+        return "drawn cells extracted"
+    return ", ".join(f"{v} {cell}" for v, cell in views)
 
 
 def checked(bench, folder, vdd):

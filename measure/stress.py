@@ -4,7 +4,8 @@ The bench ramps the supply over RAMP_END with clk held high, releases the
 clock at FIRST_HOLD and clocks a full-scale input until STOP, saving every
 node from the end of the ramp. The post flattens the bench's `xdut` instance
 from run.sp and cells.spice and judges every MOS device's |Vgs|, |Vgd| and
-|Vds| at every saved instant; |Vgb| and |Vbs| are reported beside them, and
+|Vds| at every saved instant; |Vgb|, |Vbs| and |Vbd| are reported beside them
+(Magic lists a diffusion pair in either order, so vbs_max_v takes the larger), and
 MIM capacitors and poly resistors by the voltage across them.
 """
 import argparse
@@ -34,7 +35,8 @@ CAP = re.compile(r"sky130_fd_pr__cap_mim_\w+$")
 RES = re.compile(r"sky130_fd_pr__res_\w+$")
 TERMINALS = {"mos": ("d", "g", "s", "b"), "cap": ("c1", "c2"), "res": ("r1", "r2", "b")}
 QUANTITIES = {
-    "mos": {"vgs": ("g", "s"), "vgd": ("g", "d"), "vds": ("d", "s"), "vgb": ("g", "b"), "vbs": ("b", "s")},
+    "mos": {"vgs": ("g", "s"), "vgd": ("g", "d"), "vds": ("d", "s"), "vgb": ("g", "b"), "vbs": ("b", "s"),
+            "vbd": ("b", "d")},
     "cap": {"v": ("c1", "c2")},
     "res": {"v": ("r1", "r2")},
 }
@@ -416,7 +418,7 @@ def judge(folder, vdd, show=()):
                "vmax_start_v": top(start, "mos", JUDGED)["volts"],
                "vmax_steady_v": top(steady, "mos", JUDGED)["volts"],
                "vgb_max_v": top(everything, "mos", ("vgb",))["volts"],
-               "vbs_max_v": top(everything, "mos", ("vbs",))["volts"]}
+               "vbs_max_v": top(everything, "mos", ("vbs", "vbd"))["volts"]}
     lines.append(f"start, {RAMP_END * 1e9:.0f} to {START * 1e9:.0f} ns: worst MOS "
                  f"{figures['vmax_start_v']:.3f} V, {name_of(top(start, 'mos', JUDGED)['device'], labels)}")
     lines.append(f"steady, {START * 1e9:.0f} to {STOP * 1e9:.0f} ns: worst MOS "

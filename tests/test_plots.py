@@ -202,12 +202,17 @@ def test_deck_setting(tmp_path):
 def test_core_view(tmp_path):
     netlists = tmp_path / "netlists"
     netlists.mkdir()
-    with pytest.raises(PlotError, match="no ota_core netlist"):
+    with pytest.raises(PlotError, match="no netlist of ota_core"):
         plots.core_view(tmp_path)
     (netlists / "ota_core.schematic.spice").write_text(".subckt ota_core\n")
     assert plots.core_view(tmp_path) == "schematic ota_core"
     (netlists / "ota_core.spice").write_text("* ota_core, extracted by Magic\n")
     assert plots.core_view(tmp_path) == "extracted ota_core"
+    (netlists / "sampling_network.schematic.spice").write_text(".subckt sampling_network\n")
+    assert plots.core_view(tmp_path) == "extracted ota_core, schematic sampling_network"
+    for cell in ("bootstrap_switch", "sampling_network"):
+        (netlists / f"{cell}.spice").write_text(f"* {cell}, extracted by the project\n")
+    assert plots.core_view(tmp_path) == "drawn cells extracted"
     (netlists / "ota_core.spice").write_text("* ota_core\n")
     with pytest.raises(PlotError, match="does not say it is extracted"):
         plots.core_view(tmp_path)

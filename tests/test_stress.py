@@ -284,6 +284,8 @@ def test_worst_of_each_mos_quantity_negative_peaks():
     assert got["vds"] == (pytest.approx(1.1), 300)
     assert got["vgb"] == (pytest.approx(1.2), 600)
     assert got["vbs"] == (pytest.approx(0.3), 0)
+    # the bulk against the other diffusion, which Magic may list as the source
+    assert got["vbd"] == (pytest.approx(1.2), 0)
 
 
 def test_worst_of_capacitor_and_resistor():
@@ -339,7 +341,7 @@ def test_device_lines_and_five_worst():
     rows = stress.worst([mos("xdut.xsw.xmq1"), mos("xdut.xcore.x0", g="g2")], T, v, (0.0, 1e-6))
     labels = {"xdut.xcore.x0": "xota.xmt"}
     lines = stress.device_lines(rows, ("xmq1",), labels)
-    assert lines == ["    xdut.xsw.xmq1: |vgs| 1.500  |vgd| 2.400  |vds| 1.100  |vgb| 1.200  |vbs| 0.300"]
+    assert lines == ["    xdut.xsw.xmq1: |vgs| 1.500  |vgd| 2.400  |vds| 1.100  |vgb| 1.200  |vbs| 0.300  |vbd| 1.200"]
     with pytest.raises(StressError, match="no device named xmq3"):
         stress.device_lines(rows, ("xmq1", "xmq3"), labels)
     five = [line.split() for line in stress.five_worst(rows, labels)]
@@ -458,8 +460,8 @@ def test_judge_known_answer(tmp_path):
     # the steady window's worst is xm1's gate at 2.0 V over its source at 0.2 V
     assert figures["vmax_steady_v"] == pytest.approx(1.8)
     assert figures["vgb_max_v"] == pytest.approx(2.1)
-    # xm2's bulk at vdd over its source g at 1.5 V
-    assert figures["vbs_max_v"] == pytest.approx(0.48)
+    # xm1's bulk at vss under its drain out at 0.6 V, above xm2's bulk over its source g (0.48 V)
+    assert figures["vbs_max_v"] == pytest.approx(0.6)
     assert "2 MOS, 1 MIM capacitors, 1 resistors, 1 wire loads not judged" in lines[0]
     assert "21 hold edges from 1200.0 ns" in lines[0]
     assert any(line.startswith("    xdut.xm1: |vgs| 1.900") for line in lines)

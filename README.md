@@ -21,47 +21,58 @@ The bench clock is high in track and low in hold. Its falling edge is the hold e
 
 ## Results
 
-`ota_core` (the OTA, its bias and the CMFB) is drawn and extracted; the other blocks are simulated from their schematics with estimated wire loads. Every figure below comes from one `.ci/run` of this tree on a clean clone, the `signoff run signoff/sampler.toml` in it, at reltol 1e-5, with Magic's netlist of the drawn core and its wiring capacitance (fingers merged, `doc/notes/extracted_sim_time.md`). Beside each, in brackets, is the figure from the CI run of the previous landing, before the clock generator and the bootstrap switch were mended for device voltages. The corners are the specification's: tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C, res and cap high), ss_cold (1.62 V, 0 C, res and cap high) and ff_cold (1.98 V, 0 C, res and cap low). The noise and model_sndr rows run at 100 C, where ss_cold is the same simulation as ss_hot. The offset is the sigma of 30 fixed-seed mismatch samples at tt. The device_voltage row runs at 1.98 V, at 0 C and 100 C.
+The signal path is drawn and extracted: `ota_core` (the OTA, its bias and the CMFB), the bootstrap switch, placed four times, and the sampling network. The clock generator is simulated from its schematic with estimated wire loads. Every figure below comes from one `.ci/run` of this tree on a clean clone, the `signoff run signoff/sampler.toml` in it, at reltol 1e-5, with Magic's netlists of the three drawn cells and their wiring capacitance (fingers merged, `doc/notes/extracted_sim_time.md`). Beside each, in brackets, is the figure from the CI run of the previous landing, on the extracted core with the switches and the network from their schematics. The corners are the specification's: tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C, res and cap high), ss_cold (1.62 V, 0 C, res and cap high) and ff_cold (1.98 V, 0 C, res and cap low). The noise and model_sndr rows run at 100 C, where ss_cold is the same simulation as ss_hot. The offset is the sigma of 30 fixed-seed mismatch samples at tt. The device_voltage row runs at 1.98 V, at 0 C and 100 C.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| function_tt, function; function_margin (held error, % of full scale) | at most 1; at most 0.07 | 0.034 (0.034) | 0.041 (0.041) | 0.032 (0.032) | 0.036 (0.036) |
-| settle_40ns (error 40 ns after the hold edge, %) | at most 0.1 | 0.0001 (0.0003) | 0.0029 (0.0027) | 0.0008 (0.0008) | 0.0001 (0.0002) |
-| settle_30ns, stretch; settle_30ns_margin (%) | at most 0.1; at most 0.08 | 0.0061 (0.0056) | 0.052 (0.046) | 0.026 (0.022) | 0.0011 (0.0013) |
-| sfdr (64 samples, 1.1 Vppd, 4.84 MHz, dB) | at least 60 | 105.9 (105.0) | 93.0 (93.0) | 102.7 (102.3) | 110.7 (109.7) |
-| noise; noise_margin, at 100 C (uV rms) | at most 250; at most 225 | 198 (198) | 191 (191) | 191 (191) | 208 (208) |
+| function_tt, function; function_margin (held error, % of full scale) | at most 1; at most 0.07 | 0.038 (0.034) | 0.043 (0.041) | 0.035 (0.032) | 0.043 (0.036) |
+| settle_40ns (error 40 ns after the hold edge, %) | at most 0.1 | 0.0002 (0.0001) | 0.0035 (0.0029) | 0.0011 (0.0008) | 0.0001 (0.0001) |
+| settle_30ns, stretch; settle_30ns_margin (%) | at most 0.1; at most 0.08 | 0.0075 (0.0061) | 0.062 (0.052) | 0.032 (0.026) | 0.0014 (0.0011) |
+| sfdr (64 samples, 1.1 Vppd, 4.84 MHz, dB) | at least 60 | 108.7 (105.9) | 93.3 (93.0) | 102.7 (102.7) | 113.2 (110.7) |
+| noise; noise_margin, at 100 C (uV rms) | at most 250; at most 225 | 196 (198) | 189 (191) | 189 (191) | 205 (208) |
 | ota_gain (least over the swing, dB) | at least 60 | 67.3 (67.3) | 62.8 (62.8) | 66.7 (66.7) | 67.7 (67.7) |
-| hold_pm (deg) | at least 60 | 81.8 (81.8) | 83.2 (83.1) | 83.4 (83.3) | 80.6 (80.5) |
-| cm_overshoot (%) | at most 10 | 0.98 (0.96) | 0 (0) | 3.53 (3.17) | 0.97 (0.93) |
-| offset (sigma of 30 samples, mV) | at most 3 | 1.85 (1.82) | | | |
-| power; power_margin (mW) | at most 2.5; at most 1.25 | 1.179 (1.163) | | | |
+| hold_pm (deg) | at least 60 | 81.9 (81.8) | 83.2 (83.2) | 83.4 (83.4) | 80.7 (80.6) |
+| cm_overshoot (%) | at most 10 | 0.98 (0.98) | 0 (0) | 3.60 (3.53) | 0.95 (0.97) |
+| offset (sigma of 30 samples, mV) | at most 3 | 2.21 (1.85) | | | |
+| power; power_margin (mW) | at most 2.5; at most 1.25 | 1.195 (1.179) | | | |
 | startup, iref on time / 500 ns late (ns) | at most 1000 | 290 / 790 (290 / 790) | 290 / 790 (290 / 790) | 290 / 790 (290 / 790) | 290 / 790 (290 / 790) |
-| model_sfdr (model SFDR against the transistors' on the sfdr record at reltol 1e-6, dB) | at most 3 | 1.21 (0.91) | 0.94 (0.85) | 0.44 (0.01) | 0.34 (0.89) |
-| model_sndr, stretch (model alone, 4096 samples with noise at 100 C, dB) | at least 59 | 65.8 (65.8) | 66.2 (66.1) | | 65.4 (65.4) |
-| device_voltage, at 1.98 V, 0 C / 100 C (largest \|Vgs\|, \|Vgd\| or \|Vds\|, V) | at most 2.03 | | | 2.028 / 2.023 | 2.024 / 2.019 |
-| settle_30ns_mismatch (worst of 10 mismatch samples, %) | at most 0.08 | | 0.074 | | |
+| model_sfdr (model SFDR against the transistors' on the sfdr record at reltol 1e-6, dB) | at most 3 | 1.19 (1.21) | 1.45 (0.94) | 0.91 (0.44) | 2.40 (0.34) |
+| model_sndr, stretch (model alone, 4096 samples with noise at 100 C, dB) | at least 59 | 65.9 (65.8) | 66.2 (66.2) | | 65.5 (65.4) |
+| device_voltage, at 1.98 V, 0 C / 100 C (largest \|Vgs\|, \|Vgd\| or \|Vds\|, V) | at most 2.03 | | | 2.028 / 2.027 (2.028 / 2.023) | 2.019 / 2.017 (2.024 / 2.019) |
+| settle_30ns_mismatch (worst of 10 mismatch samples, %) | at most 0.08 | | 0.075 (0.074) | | |
+| bootstrap_switch: sfdr (two extracted switches onto 1 pF, dB) | at least 60 | 130.4 | 131.4 | 125.0 | 130.4 |
+| sampling_network: function (held error, three drawn cells, %) | at most 1 | 0.038 | 0.043 | 0.035 | 0.043 |
+| ota_core: ota_gain (core alone, bench servo, dB) | at least 60 | 67.4 (67.4) | 63.2 (63.2) | 66.9 (66.9) | 67.5 (67.5) |
 
-Every row is met. The project's row device_voltage holds every MOS device within 2.03 V between its terminals after a 1 us supply ramp with the clock held, where the same bench on the circuits before their mends read 2.37 to 2.47 V at the same corners (the recharge device `xmt` at the first hold edge) and up to 2.27 V in steady clocking (the clock generator's delay node `d1`), from `signoff sim` of the stress row; `make stress` holds it at every process with res and cap low and high, 2.029 V at worst (`doc/datasheet.md`, section Device voltages at 1.98 V). The mends lengthen the delay from the hold edge to `ph2` at ss_hot from 1.670 to 1.819 ns and to the flip switches' turn-on from 1.983 to 2.183 ns, so settle_30ns at ss_hot rose from 0.046 to 0.052 %, and to 0.074 % at the worst of the 10 mismatch samples of settle_30ns_mismatch. The rows after a semicolon are the project's own rows in `signoff/sampler.toml`, held by CI on the same runs as the specification's rows, with margin for the summing-node capacitance that the drawn signal path will add. The OTA was resized for them: the input pair is 144/0.35 (50 um^2) for a larger feedback factor (0.76 at tt in place of 0.72), the tail carries 250 uA with the output branches at 1.06 times the half tail, the folding sinks are at l = 1.8 um, and 0.5 pF of the hold load moved from the output capacitors to the CMFB's sense capacitors (`doc/notes/hold_noise_sinks.md`, `doc/notes/sink_gate_startup.md`). The summing-node lines are shielded, which takes the coupling from each summing node to its own output from 1.74 fF to 0.013 fF (`doc/notes/summing_node_shield.md`) and the held error from 0.137 % to 0.041 % at worst. The offset over 100 fixed-seed samples at tt, from `make mismatch` outside CI, is 1.74 mV; the datasheet gives that run's spread of the spectrum and the held error, whose offset and gain error the function post prints apart. Three crossings of the ranges beyond the sign-off corners were run once outside CI on the resized core, and every row held (`doc/crossings.md`).
+Every limit is met. The last three rows are the drawn cells' own configurations, `signoff/bootstrap_switch.toml`, `signoff/sampling_network.toml` and `signoff/ota_core.toml`, each of kind analog. The switch's and the core's end `SIGNOFF PASS`, and the network's ends `SIGNOFF OPEN`: its function row runs the sampler's function deck, which holds the clock generator, and signoff holds a row on a schematic cell open until that cell is drawn, so the row stands in `signoff/pending`.
 
-The extracted core carries 2,881 fF of wiring capacitance (pex figure of `signoff run signoff/ota_core.toml`), of which 22.7 fF sit on each summing node and 194 to 197 fF on each output (summed from Magic's netlist). The noise figure is an estimate, because ngspice has no periodic noise analysis: it adds the .noise of the hold configuration, integrated from 1 kHz to 10 GHz, to the track-phase noise of the charge on the sampling capacitors referred to the output.
+The rows after a semicolon are the project's own rows in `signoff/sampler.toml`, held by CI on the same runs as the specification's rows. Drawing the switches and the network moved three of them: settle_30ns at ss_hot from 0.052 to 0.062 %, mostly from a later flip-switch turn-on (`doc/notes/settle_30ns_drawn_path.md`), model_sfdr at ff_cold from 0.34 to 2.40 dB (`doc/notes/model_sfdr_drawn_path.md`), and the offset sigma over the row's 30 samples from 1.85 to 2.21 mV (`doc/notes/offset_drawn_path.md`). The device-voltage row kept its 2 mV of margin after two layout mends (`doc/notes/bootstrap_layout_turnoff_undershoot.md`, `doc/notes/network_phase_lines.md`), and `make stress` holds it at every process with res and cap low and high, 2.028 V at worst (`doc/datasheet.md`, section Device voltages at 1.98 V). The OTA keeps the sizes of the margin work, with no bias ratio retuned: the input pair is 144/0.35 (50 um^2), the tail carries 250 uA with the output branches at 1.06 times the half tail, the folding sinks are at l = 1.8 um, and 0.5 pF of the hold load sits in the CMFB's sense capacitors (`doc/notes/hold_noise_sinks.md`). The summing-node lines are shielded in the core and in the network, and Magic finds no capacitance from either summing node to either output in the network and 0.013 fF in the core (`doc/notes/summing_node_shield.md`). The switch and function benches of the drawn cells were run once at three crossings of the ranges beyond the sign-off corners, outside CI, and both rows held (`doc/crossings.md`).
 
-`signoff run signoff/ota_core.toml` holds the core alone on its extracted layout, with Magic's per-finger netlist. It passes the kit's KLayout deck and Magic's full rules, the netgen match and the extraction, catches the planted pair fault in lvs, and reads the open-loop gain least over the swing as 67.4 dB at tt, 63.2 at ss_hot, 66.9 at ss_cold and 67.5 at ff_cold (limit 60 dB).
+The noise figure is an estimate, because ngspice has no periodic noise analysis: it adds the .noise of the hold configuration, integrated from 1 kHz to 10 GHz, to the track-phase noise of the charge on the sampling capacitors referred to the output.
 
-Before the core was drawn, each bench was run once at its worst corner on the schematic with reltol 1e-6 and vntol 1e-8, and each figure stayed within 0.1 dB or 0.5 % of the figure at reltol 1e-5, except the sfdr record, which reads up to 1.7 dB low at 1e-5 (`doc/datasheet.md`); that check was not repeated on the resized core. `signoff/pending` lists the cells that are not built yet.
+Before the core was drawn, each bench was run once at its worst corner on the schematic with reltol 1e-6 and vntol 1e-8, and each figure stayed within 0.1 dB or 0.5 % of the figure at reltol 1e-5, except the sfdr record, which reads up to 1.7 dB low at 1e-5 (`doc/datasheet.md`); that check was not repeated on the drawn cells.
 
-`doc/datasheet.md` is the reference manual for a user of the IP: pins, operating conditions, every row at every corner, device voltages at 1.98 V, start-up, noise, plots and the limits of use.
+`doc/datasheet.md` is the reference manual for a user of the IP: pins, operating conditions, every row at every corner, device voltages at 1.98 V, mismatch, start-up, noise, plots and the limits of use.
 
 ## Model
 
 `model/` is a Python model that follows one held sample through tracking with the switch's Ron, charge injection, the static hold with the OTA's open-loop transfer, slewing and linear settling to the read time, and the sampled and OTA noise. Every parameter comes from block simulations at the same corner, which the command bench `model` runs on the extracted core before it runs the sfdr record at reltol 1e-6 and the model on the same record; `model_long` runs the model alone on a 4096-sample record with noise at 100 C. `doc/model.md` gives the steps, the block runs, the transistors' and the model's SFDR at each corner, a check of the static and settling parts on a record with stretched holds, and a comparison at an input that no bench runs.
 
-The planted fault `boost_pfet_bulk` ties the bulk of the bootstrap switch's boost pfet to vdd. The model and the transistors move together on the faulted copy, so model_sfdr cannot catch it, and the transistors' SFDR stays above 60 dB. `make check-switch` catches it: it runs the switch at each corner and holds the model's switch step alone to 72 dB, the switch's share of the SFDR budget.
+The planted fault `boost_pfet_bulk` ties the well of the bootstrap switch's boost pfet to vdd, in the schematic and in the layout script alike, so lvs still matches and the fault reaches the extracted switch that the sampler simulates (`build = "make extract"`). The model and the transistors move together on the faulted copy, so model_sfdr cannot catch it, and the switch bench's SFDR stays above 60 dB (74.8 dB at ss_hot on the faulted schematic). `make check-switch` catches it: it runs the extracted switch at each corner and holds the model's switch step alone to 72 dB, the switch's share of the SFDR budget; the faulted switch reads 70.8 dB at ss_hot, the drawn one 129.9 dB at worst.
 
 ## Layout
 
-`layout/ota_core.py` draws `ota_core` with gdstk (`make layout`): 37,355 um^2 (area figure of `signoff run signoff/ota_core.toml`). The rows of fingers stand in one column, mirrored about the input pair's axis, with the capacitors of each side beside it. `doc/layout.md` gives the floorplan and the matching groups, and `make plots` renders the picture.
+Three cells are drawn with gdstk, each by its own script in `layout/` on the shared primitives of `layout/primitives.py` (`make layout`), and extracted by Magic (`make extract`). The areas are the lvs figures of CI's `signoff run`s.
 
-<img src="doc/ota_core_layout.png" width="200" alt="ota_core layout">
+| cell | area (um^2) | extracted wiring (fF) | drawing |
+|---|---|---|---|
+| `ota_core` | 37,355 | 2,881 | rows of fingers in one column, mirrored about the input pair's axis, the capacitors of each side beside it |
+| `bootstrap_switch` | 1,594 | 209 | boost pfet in its own n-well on the boosted node, boosted gate above the main switch's fingers and away from its input and output |
+| `sampling_network` | 8,024 | 309 | each 1 pF as four 11 um MIM units, the two sides cross-coupled about one centre inside sixteen dummy units, shielded summing-node lines |
+
+`doc/layout.md` gives the floorplans, the matching groups and the extracted capacitance of each summing node, boosted gate and plate, and `make plots` renders the pictures.
+
+<img src="doc/ota_core_layout.png" width="200" alt="ota_core layout"> <img src="doc/bootstrap_switch_layout.png" width="60" alt="bootstrap_switch layout"> <img src="doc/sampling_network_layout.png" width="160" alt="sampling_network layout">
 
 ## Ports
 
@@ -85,8 +96,9 @@ The cell `ota_core` also brings out its bias lines (`vbtail vbp vbpc vbnc vbn vc
 | `circuits/bias.spice` | wide-swing cascode current mirrors from `iref`, and `vocm` (vdd/2) and `vcm_in` (vdd/6) from a poly-resistor string |
 | `circuits/cmfb.spice` | switched-capacitor CMFB with low-threshold switches |
 | `circuits/ota_core.spice` | `ota`, `bias` and `cmfb`, the drawn cell |
-| `layout/ota_core.py` | the layout of `ota_core`, drawn shape by shape from the kit's layers and rules |
-| `layout/merge_fingers.py` | Magic's netlist of the core with each device's fingers merged, which the sampler benches simulate |
+| `layout/primitives.py` | the kit's layers and rules and the drawing primitives: finger row, tap ring, MIM plate, straight wire, port label |
+| `layout/ota_core.py`, `layout/bootstrap_switch.py`, `layout/sampling_network.py` | the three drawn cells, shape by shape |
+| `layout/merge_fingers.py` | Magic's netlist of a drawn cell with each device's fingers merged, which the sampler benches simulate |
 | `circuits/clock_gen.spice` | input buffer, NOR non-overlap generator and phase drivers |
 | `circuits/sampler.spice` | top level |
 
@@ -103,4 +115,4 @@ make sim     # the function bench at the typical corner: held levels and the wor
 make test    # pytest on the measurement code and the model, in a venv under build/
 ```
 
-`make layout` writes the core's GDS, `make extract` the merged netlist of it that the sampler benches simulate, `make plots` the datasheet's plots and the layout picture from their own runs, `make stress` the stress bench at 1.98 V over every process with res and cap low and high at 0 C and 100 C (a copy of the configuration with those corners, written by `benches/crossings.py`), `make mismatch` the fixed-seed mismatch runs of the spectrum, the held error and the offset, and `make check-switch` the model's switch step at each corner. `make stress` and `make mismatch` run outside CI and take about 20 and 80 CPU-minutes; `JOBS=4` runs four ngspice processes at once. `make signoff` runs the whole sign-off, and `.ci/run` is the CI job (tests, layout and extraction, `signoff run` on each configuration in `signoff/`, and the pending list). On a clean clone with an empty HOME on 8 cores, `.ci/run` of this tree took 762 s and 5,299 CPU-seconds (user plus sys), 245 yardsticks against the 21.6 CPU-seconds of `yardstick` on the same machine.
+`make layout` writes the three cells' GDS, `make extract` their merged netlists that the sampler benches simulate, `make plots` the datasheet's plots and the layout picture from their own runs, `make stress` the stress bench at 1.98 V over every process with res and cap low and high at 0 C and 100 C (a copy of the configuration with those corners, written by `benches/crossings.py`), `make mismatch` the fixed-seed mismatch runs of the spectrum, the held error and the offset, and `make check-switch` the model's switch step of the extracted switch at each corner. `make stress` and `make mismatch` run outside CI and take about 20 and 80 CPU-minutes; `JOBS=4` runs four ngspice processes at once. `make signoff` runs the whole sign-off, and `.ci/run` is the CI job (tests, layout and extraction, `signoff run` on each configuration in `signoff/`, and the pending list). On a clean clone with an empty HOME on 8 cores, `.ci/run` of this tree took 762 s and 5,299 CPU-seconds (user plus sys), 245 yardsticks against the 21.6 CPU-seconds of `yardstick` on the same machine.

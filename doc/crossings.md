@@ -25,3 +25,15 @@ The figures are from the extracted core after its resizing for margin (`doc/note
 The noise and gain benches were run at ff_hot_low only, because fast process with low capacitance and the low supply is their worst crossing. At ff_hot_low the gain bench first failed its own check, with the output common mode 35 mV from vocm in the first measured hold, because two warm-up cycles left the CMFB short of its final state. The bench then had six warm-up cycles and read 10 mV there. On the resized core, whose CMFB refresh takes back a smaller part of a common-mode error each cycle, six cycles left 19.4 mV at the first read there, so the bench now has twelve and reads 7.0 mV.
 
 The start-up and offset benches were run at all three crossings, the offset with the same 30 fixed-seed mismatch samples as the sign-off run. The offset bench starts from initial conditions, in which the boost capacitors of the bootstrapped switches are nearly empty, so its first holds carry the start-up transient. It now runs four holds and reads the fourth, and its post fails a sample whose third and fourth holds differ by more than 0.05 mV; the largest such difference at the crossings in the schematic run was 0.004 mV, at ss_cold_rclow. When the bench read the second of two holds, the offset row missed at ss_cold_rclow with 5.08 mV, and the bench missed at the sign-off corner ss_cold too, although the row is judged at tt only. The design note Offset bench warm-up gives the cause and the figures at the sign-off corners.
+
+## Drawn signal path
+
+With `bootstrap_switch` and `sampling_network` drawn, the switch bench and the network's function bench ran once at the three crossings on the extracted cells, through copies of `signoff/bootstrap_switch.toml` and `signoff/sampling_network.toml` written by `python3 benches/crossings.py OUT BENCH --config CONFIG --named` and run with `signoff sim`. The function bench simulates all three drawn cells extracted and the clock generator from its schematic. In brackets are the function figures of the extracted core with the other blocks from their schematics, from the table above. Both rows hold at every crossing.
+
+| bench (row) | limit | ff_hot_low | ss_cold_rclow | ff_cold_rchigh |
+|---|---|---|---|---|
+| switch, sfdr (dB) | at least 60 | 125.17 | 122.13 | 128.84 |
+| function (%) | at most 1 | 0.054 (0.054) | 0.039 (0.036) | 0.038 (0.033) |
+
+At ff_hot_low the function bench reads an offset of -0.036 mV and a gain error of -0.099 %, the largest of the three; the gain error is the finite loop gain, lowest there.
+

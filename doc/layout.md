@@ -4,14 +4,15 @@ Three cells are drawn: `ota_core`, `bootstrap_switch` and `sampling_network`. Ea
 
 | cell | size (um) | area (um^2) | extracted wiring (fF) | configuration |
 |---|---|---|---|---|
-| `ota_core` | | 37,355 | 2,881 | `signoff/ota_core.toml` |
-| `bootstrap_switch` | 38.8 by 41.0 | 1,594 | 209 | `signoff/bootstrap_switch.toml` |
-| `sampling_network` | 100.0 by 80.2 | 8,024 | | `signoff/sampling_network.toml` |
+| `ota_core` | 118.3 by 315.7 | 37,355 | 2,881 | `signoff/ota_core.toml` |
+| `bootstrap_switch` | 38.8 by 41.0 | 1,594 | 209.5 | `signoff/bootstrap_switch.toml` |
+| `sampling_network` | 100.0 by 80.2 | 8,024 | 309.3 | `signoff/sampling_network.toml` |
 
-The areas are signoff's lvs figures. Every capacitance below is summed from Magic's netlist of `make extract` on this tree; Magic ties the substrate to vss, so the figures to vss include the substrate.
+The areas are signoff's lvs figures. The wiring is the sum of every capacitor in Magic's netlist of the cell, and every capacitance below is summed from the same netlists, written by `make extract` on this tree; Magic ties the substrate to vss, so the figures to vss include the substrate. Magic also counts each MIM's met4 top plate over its met3 bottom plate as wiring, beside the kit's model of the capacitor, about 0.09 fF/um^2.
 
 ## ota_core
-`layout/ota_core.py` draws the OTA, its bias and the CMFB as one flat cell with gdstk, from the kit's layer numbers and rule values, and writes `build/gds/ota_core.gds` (`make layout`). It has no router and copies no kit cell. Each transistor row is a strip of fingers inside its own tap ring, with the gate contacts strapped on top in li and met1 and each source and drain column carried down in met1 to a met2 bus below the fingers. Vertical met3 trunks join the buses of a net from row to row, and met4 lines take the trunks to the capacitors, the resistor string and the ports. Every port is labelled on met4 at the left or right edge of the cell.
+
+`layout/ota_core.py` draws the OTA, its bias and the CMFB as one flat cell. Each transistor row is a strip of fingers inside its own tap ring, with the gate contacts strapped on top in li and met1 and each source and drain column carried down in met1 to a met2 bus below the fingers. Vertical met3 trunks join the buses of a net from row to row, and met4 lines take the trunks to the capacitors, the resistor string and the ports. Every port is labelled on met4 at the left or right edge of the cell.
 
 ![layout](ota_core_layout.png)
 
@@ -68,10 +69,11 @@ Each dummy has gate, source and drain on its strip's source net, so the match dr
 
 ### Checks and wiring
 
-`signoff run signoff/ota_core.toml` runs the kit's KLayout deck, Magic's full rules, the netgen match and the extraction on `build/gds/ota_core.gds`, and the gain bench on the extracted core. The cell is 37,355 um^2 with 2,881 fF of extracted wiring capacitance. Its planted fault, `tests/faults/pair_drain_swapped.patch`, wires one drain column of `xmp1` to `fn`, and lvs refuses it. Design failures met while drawing are in `doc/notes/layout_drc.md`, `doc/notes/layout_lvs.md`, `doc/notes/summing_node_coupling.md` and `doc/notes/summing_node_shield.md`.
+`signoff run signoff/ota_core.toml` runs the kit's KLayout deck, Magic's full rules, the netgen match and the extraction on `build/gds/ota_core.gds`, and the gain bench on the extracted core. Its planted fault, `tests/faults/pair_drain_swapped.patch`, wires one drain column of `xmp1` to `fn`, and lvs refuses it. Design failures met while drawing are in `doc/notes/layout_drc.md`, `doc/notes/layout_lvs.md`, `doc/notes/summing_node_coupling.md` and `doc/notes/summing_node_shield.md`.
 
 ## bootstrap_switch
-`layout/bootstrap_switch.py` draws the bootstrapped switch as one flat cell from the primitives of `layout/primitives.py` and writes `build/gds/bootstrap_switch.gds` (`make layout`). It has no router and copies no kit cell. The cell is 38.8 um wide and 41.0 um tall, 1,594 um^2, and the sampler places it four times.
+
+`layout/bootstrap_switch.py` draws the bootstrapped switch as one flat cell, which the sampler places four times.
 
 ![layout](bootstrap_switch_layout.png)
 
@@ -107,8 +109,6 @@ Some neighbours are chosen. The `top` trunk stands between the `g` and `n` trunk
 
 ### Extracted capacitance
 
-Summed from Magic's netlist, 209 fF of wiring in all. Magic ties the substrate to vss, so the vss column holds the substrate capacitance.
-
 | net | to all other nets and vss (fF) | of it, to vss (fF) |
 |---|---|---|
 | `g` | 11.0 | 3.8 |
@@ -123,11 +123,11 @@ Summed from Magic's netlist, 209 fF of wiring in all. Magic ties the substrate t
 | `vin` | 14.2 | 2.0 |
 | `vout` | 13.9 | 3.6 |
 
-Magic counts the met4 top plate of each capacitor over its met3 bottom plate as wiring, beside the kit's model of the capacitor: 36.4 fF of the `top` and `bot` figures lie between the two plates of `xcb`, about 0.09 fF/um^2, as on the core's capacitors. `vin` and `vout` couple by 8.6 fF, mostly through the side-by-side met1 columns of the main switch's fingers.
+36.4 fF of the `top` and `bot` figures lie between the two plates of `xcb`. `vin` and `vout` couple by 8.6 fF, mostly through the side-by-side met1 columns of the main switch's fingers.
 
 ### Checks
 
-Signoff's drc finds no error in the kit's KLayout deck or in Magic's full rules, and lvs matches 30 devices and 6 ports. `make extract` extracts the cell through `signoff/bootstrap_switch.toml` and merges the main switch's fingers into `build/extracted/bootstrap_switch_merged.spice`, which still matches the schematic. On the switch bench (`model/decks/switch.sp`) the extracted cell switches at each corner with the on-resistance of the schematic that carried estimated wire loads:
+Signoff's drc finds no error in the kit's KLayout deck or in Magic's full rules, and lvs matches 30 devices and 6 ports. `make extract` extracts the cell through `signoff/bootstrap_switch.toml` and merges the main switch's fingers into `build/extracted/bootstrap_switch_merged.spice`, which still matches the schematic. On the model's switch deck (`model/decks/switch.sp`, run by hand once) the extracted cell has the on-resistance of the schematic that carried estimated wire loads:
 
 | corner | Ron, schematic with wire loads (ohm) | Ron, extracted (ohm) |
 |---|---|---|
@@ -136,12 +136,13 @@ Signoff's drc finds no error in the kit's KLayout deck or in Magic's full rules,
 | ss_cold | 25.8 to 29.6 | 25.8 to 29.8 |
 | ff_cold | 15.3 to 16.2 | 15.3 to 16.3 |
 
-With all four switches extracted, the stress bench at the device_voltage row's corners reads 2.024 and 2.019 V at ff, 0 C and 100 C, and 2.028 V at ss at both temperatures, within the row's 2.03 V. The schematic's comments on the bottom plate's dip, the kick on `n` and the kicks on `pa` and `pb` give the drawn cell's figures from the same bench at the 20 crossings of `make stress`.
+The schematic's comments on the bottom plate's dip, the kick on `n` and the kicks on `pa` and `pb` give the drawn cell's figures from the stress bench at the 20 crossings of `make stress`, run with the switch drawn and the network from its schematic; the device voltages of the whole drawn path are in the datasheet.
 
-The planted fault `tests/faults/boost_pfet_bulk.patch` makes the same slip in the schematic and in the script: `xmp` gets a vdd tap ring, tied to the vdd trunk, in place of its ring on `top`. lvs still matches, the extracted netlist has `xmp`'s bulk on vdd, and its Ron on the switch bench rises from 22 ohm at 0.55 V to 42 ohm at 1.25 V at tt. Failures met while drawing are in `doc/notes/bootstrap_layout_driver_terminals.md`, `doc/notes/bootstrap_layout_driver_ring.md` and `doc/notes/bootstrap_layout_doubler_links.md`.
+The planted fault `tests/faults/boost_pfet_bulk.patch` makes the same slip in the schematic and in the script: `xmp` gets a vdd tap ring, tied to the vdd trunk, in place of its ring on `top`. lvs still matches, the extracted netlist has `xmp`'s bulk on vdd, and `make check-switch` on the faulted copy reads Ron from 33.7 to 358 ohm and a switch-step SFDR of 70.8 dB at ss_hot, below its 72 dB bound, where the drawn switch reads 129.9 dB at worst (ff_cold). Failures met while drawing are in `doc/notes/bootstrap_layout_driver_terminals.md`, `bootstrap_layout_driver_ring.md`, `bootstrap_layout_doubler_links.md`, `bootstrap_layout_plate_kicks.md` and `bootstrap_layout_turnoff_undershoot.md`.
 
 ## sampling_network
-`layout/sampling_network.py` draws the two sampling capacitors, the top-plate switches with their dummies and the output reset switch as one flat cell with gdstk and the primitives of `layout/primitives.py`, and writes `build/gds/sampling_network.gds` (`make layout`). The cell is 100.0 by 80.2 um, 8,024 um^2.
+
+`layout/sampling_network.py` draws the two sampling capacitors, the top-plate switches with their dummies and the output reset switch as one flat cell.
 
 ![layout](sampling_network_layout.png)
 
@@ -151,7 +152,7 @@ Each sampling capacitor is four cap_mim_m3_1 units of 11 by 11 um, 250.4 fF each
 
 The top plates (met4) of each pair join a met4 bus in the 4 um channel between the two rows. At the centre `sump` passes from the upper bus to the lower one on met4 and `sumn` crosses beneath it on met2. Each summing node leaves on a met4 line through the gap between two dummy units, whose vss plates flank it, and then between two vss lines 1.5 um clear to the cell's edge, `sump` left and `sumn` right as mirror images. The bottom plates join under the array on met2, one crossing the other on met1, and leave on met2 along the upper plates.
 
-The top-plate switches stand beside the array under the summing-node lines, each with its half-size dummy in the same row on the array side. The output reset switches stand below the array on its axis, the nfet row under the pfet row, and the port lines run on met4 along the bottom.
+The top-plate switches stand beside the array under the summing-node lines, each with its half-size dummy in the same row on the array side. The output reset switches stand below the array on its axis, the nfet row under the pfet row, and the port lines run on met4 along the bottom in the order `outp`/`outn`, `ph1`, vss, `ph1_b`, vdd, `ph1e`, `vcm_in`, `ph1e_b`, so that a quiet line parts each phase from its complement; side by side, `ph1e` and `ph1e_b` had 16.9 fF between them and broke the device-voltage row (`doc/notes/network_phase_lines.md`). They now couple by 0.61 fF, and `vcm_in` sees `ph1e` and `ph1e_b` alike, 16.5 and 16.1 fF.
 
 | port | metal | edge |
 |---|---|---|
@@ -164,12 +165,10 @@ Two things are drawn with `box` in the script: the capacitor unit, because `mim(
 
 ### Extraction
 
-From Magic's netlist (`signoff extract`), in fF:
-
-| net | total | to vss |
+| net | total (fF) | to vss (fF) |
 |---|---|---|
 | `sump`, `sumn` | 60.9, 61.0 | 8.5, 8.7 |
 | `botp`, `botn` | 74.5, 73.4 | 23.6, 22.4 |
 | `outp`, `outn` | 13.7, 14.5 | 4.2, 3.8 |
 
-Magic lists no capacitance from either summing node to either output. `sump` couples to `sumn` by 2.9 fF, mostly between the two buses that face each other in the channel. Each top plate has 46.6 fF to its own bottom plate beside the units' 1,001 fF, about 10.6 fF a unit from the met4 plate's edge to the met3 margin, so it adds to the sampling capacitance and leaves the flip-around gain alone. The dummy units are dropped by the match as shorted, and `layout/merge_fingers.py` keeps all 30 devices of the extracted netlist. With the merged netlist in the whole sampler, the function bench reads a held error of 0.037 % at tt and 0.041 % at ss_hot.
+Magic lists no capacitance from either summing node to either output. `sump` couples to `sumn` by 2.9 fF, mostly between the two buses that face each other in the channel. Each top plate has 46.6 fF to its own bottom plate beside the units' 1,001 fF, about 10.6 fF a unit from the met4 plate's edge to the met3 margin, so it adds to the sampling capacitance and leaves the flip-around gain alone. The dummy units are dropped by the match as shorted, and `layout/merge_fingers.py` keeps all 30 devices of the extracted netlist. Signoff's drc finds no error in either deck and lvs matches.

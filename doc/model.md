@@ -18,7 +18,7 @@ Ron(v), inj(v) and vsum(vout) are least-squares polynomials through the measured
 
 ## Block runs
 
-`python3 -m model.bench model` is the command bench `model` of `signoff/sampler.toml`. It lists the cells `bootstrap_switch`, `sampling_network`, `ota_core` and `clock_gen`, and runs each deck below through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` at the corner, so that `ota_core` is its extracted layout. Each deck is a plain ngspice deck in `model/decks/` or `benches/`, whose circuit includes the bench replaces with the corner's header and cells.
+`python3 -m model.bench model` is the command bench `model` of `signoff/sampler.toml`. It lists the cells `bootstrap_switch`, `sampling_network`, `ota_core` and `clock_gen`, and runs each deck below through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` at the corner, so that `ota_core`, `bootstrap_switch` and `sampling_network` are their extracted layouts and `clock_gen` its schematic. Each deck is a plain ngspice deck in `model/decks/` or `benches/`, whose circuit includes the bench replaces with the corner's header and cells.
 
 | run | deck | what the model takes from it |
 |---|---|---|
@@ -32,14 +32,16 @@ The network, hold and record runs use reltol 1e-6, because the spur at ff_cold i
 
 ## Results
 
-The figures are from CI's `signoff run signoff/sampler.toml` of this tree, benches `model` and `model_long`, with the extracted core.
+The figures are from CI's `signoff run signoff/sampler.toml` of this tree, benches `model` and `model_long`, with the three drawn cells extracted. In brackets are those of the previous release, with the switches and the network from their schematics.
 
 | figure (dB) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| transistors' SFDR, sfdr record at reltol 1e-6 | 106.04 | 93.00 | 102.68 | 111.04 |
-| model's SFDR, same record | 107.25 | 93.94 | 103.12 | 111.38 |
-| model_sfdr, difference (at most 3) | 1.21 | 0.94 | 0.44 | 0.34 |
-| model_sndr, 4096 samples with noise at 100 C (stretch, at least 59) | 65.8 | 66.2 | | 65.4 |
+| transistors' SFDR, sfdr record at reltol 1e-6 | 108.50 (106.04) | 93.24 (93.00) | 103.04 (102.68) | 113.50 (111.04) |
+| model's SFDR, same record | 109.69 (107.25) | 94.69 (93.94) | 103.95 (103.12) | 111.11 (111.38) |
+| model_sfdr, difference (at most 3) | 1.19 (1.21) | 1.45 (0.94) | 0.91 (0.44) | 2.40 (0.34) |
+| model_sndr, 4096 samples with noise at 100 C (stretch, at least 59) | 65.9 (65.8) | 66.2 (66.2) | | 65.5 (65.4) |
+
+At ff_cold the drawn cells raised the transistors' SFDR by 2.5 dB and left the model's, so the difference there rose to 2.40 dB; the spur is about 1.2 uV, the size of the model's fit residuals there (`doc/notes/model_sfdr_drawn_path.md`). At ff_cold on this tree the model's record lies 0.46 uV rms from the transistors' apart from DC and the fundamental, the settling fit leaves 0.33 uV rms and the static fit 0.36 uV rms (bench log of the CI run).
 
 model_sndr runs at tt, ss_hot and ff_cold only, because at 100 C ss_cold is the same simulation as ss_hot. The misses that follow were read on the previous release, before the clock generator and the bootstrap switch were mended for device voltages, and were not read again. Apart from DC and the fundamental, the model's held samples lie 0.15 uV rms (ff_cold) to 1.65 uV rms (ss_cold) from the transistors'. The fitted settling misses the hold run's reads at 40 ns by 0.07 to 0.37 uV rms, and the static step its settled levels by 0.08 to 1.46 uV rms.
 
