@@ -115,4 +115,4 @@ make sim     # the function bench at the typical corner: held levels and the wor
 make test    # pytest on the measurement code and the model, in a venv under build/
 ```
 
-`make layout` writes the three cells' GDS, `make extract` their merged netlists that the sampler benches simulate, `make plots` the datasheet's plots and the layout picture from their own runs, `make stress` the stress bench at 1.98 V over every process with res and cap low and high at 0 C and 100 C (a copy of the configuration with those corners, written by `benches/crossings.py`), `make mismatch` the fixed-seed mismatch runs of the spectrum, the held error and the offset, and `make check-switch` the model's switch step of the extracted switch at each corner. `make stress` and `make mismatch` run outside CI and take about 20 and 80 CPU-minutes; `JOBS=4` runs four ngspice processes at once. `make signoff` runs the whole sign-off, and `.ci/run` is the CI job (tests, layout and extraction, `signoff run` on each configuration in `signoff/`, and the pending list). On a clean clone with an empty HOME on 8 cores, `.ci/run` of this tree took 762 s and 5,299 CPU-seconds (user plus sys), 245 yardsticks against the 21.6 CPU-seconds of `yardstick` on the same machine.
+`make layout` writes the three cells' GDS, `make extract` their merged netlists that the sampler benches simulate, `make plots` the datasheet's plots and the layout picture from their own runs, `make stress` the stress bench at 1.98 V over every process with res and cap low and high at 0 C and 100 C (a copy of the configuration with those corners, written by `benches/crossings.py`), `make mismatch` the fixed-seed mismatch runs of the spectrum, the held error and the offset, and `make check-switch` the model's switch step of the extracted switch at each corner. `make stress` and `make mismatch` run outside CI and take about 20 and 80 CPU-minutes; `JOBS=4` runs four ngspice processes at once. `make signoff` runs the whole sign-off, and `.ci/run` is the CI job (tests, layout and extraction, `signoff run` on each configuration in `signoff/`, and the pending list). On a clean clone with an empty HOME on 8 cores, `.ci/run` of this tree took 825 s and 5,414 CPU-seconds (user plus sys), 230 yardsticks against the 23.5 CPU-seconds of `yardstick` on the same machine; the tree before the switches and the network were drawn took 762 s and 5,299 CPU-seconds, 245 yardsticks against 21.6 CPU-seconds on another day, so the two yardstick figures differ by 9 % on one machine.
