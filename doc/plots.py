@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import post
 from measure.figures import hold_edges, held_samples
+from measure.stress import DRAWN
 from measure.wrdata import read_wrdata
 
 RUNS = ROOT / "build" / "plots"
@@ -54,10 +55,6 @@ def deck_setting(folder, key):
         if line.lower().startswith(prefix):
             return float(line[len(prefix):])
     raise PlotError(f"{folder / 'run.sp'}: no '{prefix}' line")
-
-
-# the drawn cells, as the Makefile's DRAWN
-DRAWN = ["ota_core", "bootstrap_switch", "sampling_network"]
 
 
 def core_view(out):

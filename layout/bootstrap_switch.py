@@ -1,10 +1,7 @@
-import os
 import sys
 
-import gdstk
-
-from primitives import (ISLAND_GAP, SD, TAP_W, TRUNK_W, Island, Row, begin, box, column, label, mim, stack,
-                        via1, via2, via3)
+from primitives import (ISLAND_GAP, SD, TAP_W, TRUNK_W, Island, Row, begin, box, column, label, mim, save,
+                        stack, via1, via2, via3)
 
 
 class Strip(Island):
@@ -110,8 +107,7 @@ def cap(top, bot, w, l, x0, y0):
 
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/bootstrap_switch.gds"
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = begin("bootstrap_switch")
+    begin("bootstrap_switch")
     S = Strip
     W = 16.0
     left = -W / 2 - TAP_W
@@ -236,9 +232,7 @@ def main():
     draw_trunks()
     for r in ROWS:
         r.draw_buses()
-    lib.add(cell)
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    lib.write_gds(out)
+    save(out)
 
 
 if __name__ == "__main__":

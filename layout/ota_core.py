@@ -1,10 +1,8 @@
-import os
 import sys
 
-import gdstk
-
-from primitives import (CT, MC_PITCH, TAP_W, TRUNK_W, Island, Row, begin, box, column, label, mim, ring,
+from primitives import (CT, MC_PITCH, TAP_W, TRUNK_W, Island, Row, begin, box, column, label, mim, ring, save,
                         square, stack, via2, via3)
+
 
 def trunk(net, x, rows):
     for r in rows:
@@ -99,8 +97,7 @@ def res_string(x0, y0, n, pitch=2.0, body=24.0):
 
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota_core.gds"
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = begin("ota_core")
+    begin("ota_core")
     W = 47.0
     def cmfb_row(name, kind, ring, ph1, ph2, w1, w2):
         """the eight switches of one type, one unit of two fingers each, p side left"""
@@ -268,9 +265,7 @@ def main():
     draw_trunks(ports)
     for r in rows:
         r.draw_buses()
-    lib.add(cell)
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    lib.write_gds(out)
+    save(out)
 
 
 if __name__ == "__main__":

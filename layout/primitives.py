@@ -1,3 +1,5 @@
+import os
+
 import gdstk
 
 GRID = 0.005
@@ -287,3 +289,11 @@ def wire(layer, x0, y0, x1, y1, w):
         box(layer, x0 - w / 2, y0 - w / 2, x1 + w / 2, y0 + w / 2)
     else:
         box(layer, x0 - w / 2, y0 - w / 2, x0 + w / 2, y1 + w / 2)
+
+
+def save(out):
+    """the cell that begin() made, alone in a GDS library at out"""
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(cell)
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    lib.write_gds(out)

@@ -1,10 +1,7 @@
-import os
 import sys
 
-import gdstk
-
-from primitives import (BUS_PITCH, CT, ISLAND_GAP, SD, TAP_W, Island, Row, begin, box, label, stack, via2,
-                        via3, wire)
+from primitives import (BUS_PITCH, CT, ISLAND_GAP, SD, TAP_W, Island, Row, begin, box, label, save, stack,
+                        via2, via3, wire)
 
 S = 11.0        # mim unit side
 GAP = 2.0       # between unit columns, and between the active and the dummy rows
@@ -152,8 +149,7 @@ def bottom_links():
 
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/sampling_network.gds"
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = begin("sampling_network")
+    begin("sampling_network")
     array()
     summing_buses()
     bottom_links()
@@ -230,9 +226,7 @@ def main():
     for r in rows:
         r.draw_buses()
 
-    lib.add(cell)
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    lib.write_gds(out)
+    save(out)
 
 
 if __name__ == "__main__":
