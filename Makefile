@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
 PLOTS := settle gain noise spectrum
-DRAWN := ota_core bootstrap_switch sampling_network
+DRAWN := ota_core ota_cmfb bootstrap_switch sampling_network
 # ngspice runs at once in the sweeps outside CI, one thread each
 JOBS := 2
 
@@ -27,8 +27,9 @@ test: $(PYTHON)
 check-switch:
 	python3 -m model.check_switch
 
+# the core's script draws ota_cmfb too
 layout: $(PYTHON)
-	for cell in $(DRAWN); do $(PYTHON) layout/$$cell.py build/gds/$$cell.gds; done
+	for cell in $(DRAWN); do $(PYTHON) layout/$${cell/ota_cmfb/ota_core}.py build/gds/$$cell.gds; done
 
 # the sampler benches simulate Magic's netlist with each device's fingers merged
 extract: layout

@@ -1,3 +1,4 @@
+import os
 import sys
 
 from primitives import (CT, MC_PITCH, TAP_W, TRUNK_W, Island, Row, begin, box, column, label, mim, ring, save,
@@ -38,6 +39,8 @@ def hop(net, x, y, shield):
 
 TRUNKS = {}
 HOPS = {}
+# nets of the bias alone, which ota_cmfb leaves out with the bias rows
+BIAS_NETS = ("iref", "vcm_in", "xn", "yp", "yv", "yq")
 
 
 class M4:
@@ -95,9 +98,10 @@ def res_string(x0, y0, n, pitch=2.0, body=24.0):
     return xs, heads, (xi0, yi0, xi1, yi1)
 
 
-def main():
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota_core.gds"
-    begin("ota_core")
+def draw(name, out):
+    """ota_core, or ota_cmfb: the core less its bias devices, resistor string and decoupling"""
+    core = name == "ota_core"
+    begin(name)
     W = 47.0
     def cmfb_row(name, kind, ring, ph1, ph2, w1, w2):
         """the eight switches of one type, one unit of two fingers each, p side left"""
@@ -130,8 +134,10 @@ def main():
         Island(a[0], [("vbpc", a[1])] * 3, 17.6, 0.5), Island(b[0], [("vbpc", b[1])] * 3, 17.6, 0.5),
     ], W)
     cas1, cas2 = cas(("sp", "outp"), ("sn", "outn")), cas(("sn", "outn"), ("sp", "outp"))
+    # the bias's tail diode sits between the tail's halves
+    diode = [Island("vdd", [("vbtail", "vbtail")], 7.5, 0.5)] if core else []
     tail = Row("tail", "p", "vdd", [
-        Island("vdd", [("vbtail", "tail")] * 3, 17.5, 0.5), Island("vdd", [("vbtail", "vbtail")], 7.5, 0.5),
+        Island("vdd", [("vbtail", "tail")] * 3, 17.5, 0.5), *diode,
         Island("vdd", [("vbtail", "tail")] * 3, 17.5, 0.5),
     ], W)
     pair1 = Row("pair", "p", "tail", [
@@ -150,6 +156,8 @@ def main():
     rows, y = [], 0.0
     for g in groups:
         for r in g:
+            if not core and r.name.startswith("bias_"):
+                continue
             y = r.draw(y) - TAP_W
             rows.append(r)
         y += TAP_W + 2.5
@@ -164,12 +172,14 @@ def main():
         "ph1": [-16.0], "ph2": [-17.0], "ph1_b": [-18.0], "ph2_b": [-19.0],
         "vdd": [-21.0, 21.0], "vss": [-22.0, 22.0],
     }
+    trunks = {net: xs for net, xs in trunks.items() if core or net not in BIAS_NETS}
     for net, xs in trunks.items():
         for x in xs:
             trunk(net, x, rows)
     m4 = M4()
     side = W / 2 + TAP_W + 3.0
-    x_edge = side + 32.0
+    # 2 um past the widest cap, the core's decoupling or the sense caps
+    x_edge = side + (32.0 if core else 24.2)
 
     def near(net, x):
         return min(trunks[net], key=lambda t: abs(t - x))
@@ -225,31 +235,34 @@ def main():
         yc = cap(tn, bn_, w, w, side, yc)
         if yc != yp_:
             raise SystemExit("n-side caps are not the mirror of the p side")
-    # decoupling left, resistor string right
-    y_left = cap("vocm", "vss", 30.0, 30.0, -side - 30.0, yc)
-    cap("vbn", "vss", 15.0, 15.0, -side - 30.0, y_left)
-    y_right = cap("vcm_in", "vss", 30.0, 30.0, side, yc)
-    # a dummy bar on vss at each end of the six
-    xs, heads, rbox = res_string(side + 2.0, y_right, 8)
-    # series jumpers, bottom then top alternately: r1 top is vdd, r6 top is vss
-    for i in range(1, 6):
-        hy = heads[i][0] if i % 2 == 1 else heads[i][1]
-        box("m1", xs[i] - 0.2, hy - 0.9, xs[i + 1] + 0.2, hy + 0.9)
-    for i, edge in ((0, rbox[0]), (7, rbox[2])):
-        for hy in heads[i]:
-            box("m1", min(xs[i], edge) - 0.2, hy - 0.5, max(xs[i], edge) + 0.2, hy + 0.5)
-    box("m1", xs[6] - 0.2, heads[6][1] - 0.5, xs[7] + 0.2, heads[6][1] + 0.5)
-    taps = [("vdd", xs[1], heads[1][1]), ("vocm", (xs[3] + xs[4]) / 2, heads[3][0] + 0.5),
-            ("vcm_in", (xs[5] + xs[6]) / 2, heads[5][0] - 0.5), ("vss", (rbox[0] + rbox[2]) / 2, rbox[3] + TAP_W / 2)]
-    for net, x, yy in taps:
-        stack(x, yy, "m1", "m4")
-        x1 = near(net, x)
-        y = m4.line(yy, x, x1, step=0.0)
-        land(net, x1, y)
+    if core:
+        # decoupling left, resistor string right
+        y_left = cap("vocm", "vss", 30.0, 30.0, -side - 30.0, yc)
+        cap("vbn", "vss", 15.0, 15.0, -side - 30.0, y_left)
+        y_right = cap("vcm_in", "vss", 30.0, 30.0, side, yc)
+        # a dummy bar on vss at each end of the six
+        xs, heads, rbox = res_string(side + 2.0, y_right, 8)
+        # series jumpers, bottom then top alternately: r1 top is vdd, r6 top is vss
+        for i in range(1, 6):
+            hy = heads[i][0] if i % 2 == 1 else heads[i][1]
+            box("m1", xs[i] - 0.2, hy - 0.9, xs[i + 1] + 0.2, hy + 0.9)
+        for i, edge in ((0, rbox[0]), (7, rbox[2])):
+            for hy in heads[i]:
+                box("m1", min(xs[i], edge) - 0.2, hy - 0.5, max(xs[i], edge) + 0.2, hy + 0.5)
+        box("m1", xs[6] - 0.2, heads[6][1] - 0.5, xs[7] + 0.2, heads[6][1] + 0.5)
+        taps = [("vdd", xs[1], heads[1][1]), ("vocm", (xs[3] + xs[4]) / 2, heads[3][0] + 0.5),
+                ("vcm_in", (xs[5] + xs[6]) / 2, heads[5][0] - 0.5),
+                ("vss", (rbox[0] + rbox[2]) / 2, rbox[3] + TAP_W / 2)]
+        for net, x, yy in taps:
+            stack(x, yy, "m1", "m4")
+            x1 = near(net, x)
+            y = m4.line(yy, x, x1, step=0.0)
+            land(net, x1, y)
 
     # the other ports on met4 at the cell's side edges, n side right and the rest left
     ports = ["sump", "sumn", "outp", "outn", "iref", "ph1", "ph1_b", "ph2", "ph2_b",
              "vbtail", "vbp", "vbpc", "vbnc", "vbn", "vcm_in", "vocm", "vdd", "vss"]
+    ports = [net for net in ports if core or net not in BIAS_NETS]
     y_out = None
     for net in ports[2:]:
         right = net == "outn"
@@ -266,6 +279,14 @@ def main():
     for r in rows:
         r.draw_buses()
     save(out)
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota_core.gds"
+    name = os.path.splitext(os.path.basename(out))[0]
+    if name not in ("ota_core", "ota_cmfb"):
+        raise SystemExit(f"{out}: draws ota_core.gds or ota_cmfb.gds")
+    draw(name, out)
 
 
 if __name__ == "__main__":
