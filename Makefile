@@ -10,7 +10,7 @@ DRAWN := ota_core ota_cmfb bootstrap_switch sampling_network
 # ngspice runs at once in the sweeps outside CI, one thread each
 JOBS := 2
 
-.PHONY: sim test check-switch layout extract plots $(PLOTS:%=plot-%) stress mismatch signoff sizing clean
+.PHONY: sim test check-switch layout extract plots $(PLOTS:%=plot-%) stress mismatch ilv-mismatch signoff sizing clean
 
 sim: extract
 	signoff sim $(CONFIG) function --corner tt
@@ -75,6 +75,12 @@ mismatch: extract
 	signoff sim $(CONFIG) sfdr --corner ss_hot,tt --samples 10 -j $(JOBS) --out build/mismatch/sfdr | tee build/mismatch/sfdr.log
 	signoff sim $(CONFIG) function --corner ss_hot --samples 10 -j $(JOBS) --out build/mismatch/function | tee build/mismatch/function.log
 	signoff sim $(CONFIG) offset --corner tt --samples 100 -j $(JOBS) --out build/mismatch/offset | tee build/mismatch/offset.log
+
+# fixed-seed mismatch samples of the two-channel clock generator: skew and phase order
+ilv-mismatch:
+	mkdir -p build/ilv
+	signoff sim signoff/sampler_ilv.toml clkgen --corner tt,ss_hot,ss_cold,ff_cold --samples 30 -j $(JOBS) \
+	    --out build/ilv/mismatch | tee build/ilv/mismatch.log
 
 signoff: extract
 	signoff run $(CONFIG)

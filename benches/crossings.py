@@ -57,7 +57,8 @@ def main(argv=None):
         print("crossings: give --named, or --vdd and --temps", file=sys.stderr)
         return 2
     config = tomllib.loads(Path(args.config).read_text())
-    limits = tomllib.loads(Path(config["include"]).read_text())
+    # a configuration of the project's own rows holds its kind and kit itself
+    limits = tomllib.loads(Path(config["include"]).read_text()) if "include" in config else config
     benches = args.benches.split(",")
     found = [b for b in config["bench"] if b["name"] in benches]
     if len(found) != len(benches):
@@ -69,8 +70,9 @@ def main(argv=None):
         corners = crossing_corners(args.vdd, [int(t) for t in args.temps.split(",")])
     lines = ["# written by benches/crossings.py from " + args.config, ""]
     lines += [f"kind = {value(limits['kind'])}", f"kit = {value(limits['kit'])}", ""]
-    if "models" in limits:
-        lines += table("models", limits["models"])
+    models = {**limits.get("models", {}), **config.get("models", {})}
+    if models:
+        lines += table("models", models)
     lines += table("library", config["library"])
     for cell in config.get("cell", []):
         lines += table("cell", cell, array=True)

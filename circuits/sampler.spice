@@ -15,6 +15,7 @@ xswfn outn botn ph2 ph2_b vdd vss bootstrap_switch
 
 xnet botp botn sump sumn outp outn vcm_in ph1 ph1_b ph1e ph1e_b vdd vss sampling_network
 xcore sump sumn outp outn iref ph1 ph1_b ph2 ph2_b vbtail vbp vbpc vbnc vbn vcm_in vocm vdd vss ota_core
-xclk clk ph1 ph1_b ph1e ph1e_b ph2 ph2_b vdd vss clock_gen
+* one channel: run high, mode low, channel b's phases unused
+xclk clk vdd vss nc_cha ph1 ph1_b ph1e ph1e_b ph2 ph2_b nc_bph1 nc_bph1_b nc_bph1e nc_bph1e_b nc_bph2 nc_bph2_b vdd vss clock_gen
 
 .ends sampler

@@ -169,3 +169,47 @@ def ready_time(sample_times, held, expected, full_scale, tol_pct=1.0, t0=0.0):
             f"last sample at {ts[last]:.6g} s is {err[last]:.3g} % off (tolerance {tol:g} %)",
             float(ts[last]), float(err[last]))
     return float(ts[last + 1] - t0)
+
+
+def interleave(a, b, period):
+    """Two channels' sampling instants merged in time.
+
+    Returns the first channel (0 for a, 1 for b), the worst |interval -
+    period| over consecutive instants of either channel, and the mean
+    interval - period from a to b and from b to a (nan where no such pair).
+    """
+    a = vector("a", a, 0)
+    b = vector("b", b, 0)
+    increasing("a", a, strict=True)
+    increasing("b", b, strict=True)
+    period = positive("period", period)
+    t = np.concatenate([a, b])
+    ch = np.concatenate([np.zeros(a.size, int), np.ones(b.size, int)])
+    order = np.argsort(t, kind="stable")
+    t, ch = t[order], ch[order]
+    if t.size < 2:
+        raise ValueError("fewer than two sampling instants")
+    dev = np.diff(t) - period
+    ab = dev[(ch[:-1] == 0) & (ch[1:] == 1)]
+    ba = dev[(ch[:-1] == 1) & (ch[1:] == 0)]
+    return (int(ch[0]), float(np.max(np.abs(dev))),
+            float(np.mean(ab)) if ab.size else float("nan"),
+            float(np.mean(ba)) if ba.size else float("nan"))
+
+
+def order_margin(off, other_on, window):
+    """Least time from each instant in off to the nearest instant of other_on.
+
+    Negative where other_on comes first. Raises if an instant of off has
+    none of other_on within window either side.
+    """
+    off = vector("off", off)
+    on = vector("other_on", other_on)
+    window = positive("window", window)
+    gaps = on[None, :] - off[:, None]
+    nearest = gaps[np.arange(off.size), np.argmin(np.abs(gaps), axis=1)]
+    lost = np.abs(nearest) > window
+    if np.any(lost):
+        i = int(np.argmax(lost))
+        raise ValueError(f"no edge of the other channel within {window:.6g} s of instant {i} at {off[i]:.6g} s")
+    return float(np.min(nearest))

@@ -6,8 +6,8 @@ import numpy as np
 
 from .checks import positive
 from .loop import gain_at_level, loop_gain, phase_margin_deg
-from .figures import (NotReady, first_crossing, gain_offset, held_samples, hold_edges, ready_time,
-                      settle_error_pct, sfdr_db, worst_error_pct)
+from .figures import (NotReady, first_crossing, gain_offset, held_samples, hold_edges, interleave, order_margin,
+                      ready_time, settle_error_pct, sfdr_db, worst_error_pct)
 from .post_sfdr import sfdr_from_file
 from .wrdata import read_wrdata
 
@@ -27,6 +27,11 @@ SETTLE_COLUMNS = ["clk", "outp", "outn", "ph2", "flip_vgs"]
 SWITCH_SAMPLES = 64
 # clock_gen's ph1 falls 0.31 to 0.68 ns after ph1e
 SWITCH_LEAD_MAX = 5e-9
+CLKGEN_COLUMNS = ["clk", "run", "ph1e", "ph1", "bph1e", "bph1", "cha"]
+CLKGEN_SAMPLES = 6
+# a top-plate switch is off once its enable is below 10 % of vdd, an input switch
+# starts to conduct once its enable is above it
+CLKGEN_EDGE = 0.1
 
 
 def run_dir():
@@ -294,6 +299,55 @@ def switch(folder, vdd):
     return lines, {"sfdr_db": sfdr_db(held)}
 
 
+def clkgen(folder, vdd):
+    """Sampling instants of both channels after run rises, each a fall of ph1e or bph1e through vdd/2.
+
+    skew is the worst |interval - master period| between consecutive
+    instants; the master period is the median interval of clk's falls. The
+    phase-order margin is the least time from a sampling channel's
+    top-plate enable falling through 10 % of vdd to the other channel's input
+    enable rising through it. cha must be high half a period after each
+    channel a instant and low after each channel b instant.
+    """
+    t, v = _record(folder, "clkgen.txt", CLKGEN_COLUMNS)
+    falls = hold_edges(t, v["clk"], vdd / 2)
+    if falls.size < 3:
+        raise ValueError(f"{falls.size} falling edges of clk, need 3")
+    period = float(np.median(np.diff(falls)))
+    start = float(hold_edges(t, v["run"], vdd / 2, falling=False)[0])
+
+    def after(name, level, falling=True):
+        """crossings after run; a channel that never crosses has none"""
+        above = v[name] >= level
+        if np.all(above) or not np.any(above):
+            return np.empty(0)
+        edges = hold_edges(t, v[name], level, falling)
+        return edges[edges > start]
+
+    inst = {ch: after(ch, vdd / 2) for ch in ("ph1e", "bph1e")}
+    if inst["ph1e"].size + inst["bph1e"].size < CLKGEN_SAMPLES:
+        raise ValueError(f"{inst['ph1e'].size + inst['bph1e'].size} sampling instants after run, "
+                         f"need {CLKGEN_SAMPLES}")
+    first, skew, ab, ba = interleave(inst["ph1e"], inst["bph1e"], period)
+    low = CLKGEN_EDGE * vdd
+    margins = {}
+    for own, other in (("ph1e", "bph1"), ("bph1e", "ph1")):
+        off, on = after(own, low), after(other, low, falling=False)
+        if off.size and on.size:
+            margins[own] = order_margin(off, on, period / 2)
+    if not margins:
+        raise ValueError("neither channel's input enable rises after run")
+    wrong = {"ph1e": lambda x: x < vdd / 2, "bph1e": lambda x: x > vdd / 2}
+    cha = [int(np.sum(wrong[ch](held_samples(t, v["cha"], inst[ch], period / 2)))) for ch in inst if inst[ch].size]
+    lines = [f"master period {period * 1e9:.4f} ns; {inst['ph1e'].size} channel a and "
+             f"{inst['bph1e'].size} channel b instants after run",
+             "phase order: " + ", ".join(f"channel {'b' if own == 'ph1e' else 'a'}'s input enable {m * 1e9:.3f} ns "
+                                        f"after channel {'a' if own == 'ph1e' else 'b'}'s top plate"
+                                        for own, m in margins.items())]
+    return lines, {"skew_ps": skew * 1e12, "skew_ab_ps": ab * 1e12, "skew_ba_ps": ba * 1e12,
+                   "order_margin_ns": min(margins.values()) * 1e9, "first_b": first, "cha_errors": sum(cha)}
+
+
 def loop(folder, vdd):
     """Phase margin of the differential hold loop, from Middlebrook's two injections.
 
@@ -339,7 +393,8 @@ def loop(folder, vdd):
 
 
 BENCHES = {"function": function, "settle": settle, "offset": offset, "startup": startup,
-           "cmfb": cmfb, "ota": ota, "gain": gain, "sfdr": sfdr, "switch": switch, "loop": loop}
+           "cmfb": cmfb, "ota": ota, "gain": gain, "sfdr": sfdr, "switch": switch, "loop": loop,
+           "clkgen": clkgen}
 
 
 def main(argv=None):

@@ -64,10 +64,15 @@ def logical_lines(text, source):
 
 
 def subcircuits(text, source):
-    """Every .subckt of TEXT as its ports and element lines, and the top-level element lines."""
+    """Every .subckt of TEXT as its ports and element lines, and the top-level element lines.
+
+    signoff writes a cell's schematic with its includes beside the deck's own copies of the
+    blocks below it, so a subcircuit may come twice; both copies must then be the same.
+    """
     cells = {}
     top = []
     current = None
+    name = None
     control = False
     for line in logical_lines(text, source):
         words = line.lower().split()
@@ -80,13 +85,14 @@ def subcircuits(text, source):
         elif words[0] == ".subckt":
             if current is not None:
                 raise StressError(f"{source}: .subckt {words[1]} inside another")
-            if words[1] in cells:
-                raise StressError(f"{source}: {words[1]} defined twice")
+            name = words[1]
             current = {"ports": [w for w in words[2:] if "=" not in w], "elements": []}
-            cells[words[1]] = current
         elif words[0] == ".ends":
             if current is None:
                 raise StressError(f"{source}: .ends without .subckt")
+            if name in cells and cells[name] != current:
+                raise StressError(f"{source}: {name} defined twice, differently")
+            cells[name] = current
             current = None
         elif words[0].startswith("."):
             if current is not None:

@@ -58,3 +58,15 @@ def test_set_of_corners_must_be_one(tmp_path, monkeypatch, args):
     monkeypatch.chdir(ROOT)
     assert crossings.main([str(tmp_path / "a.toml"), "stress"] + args) == 2
     assert not (tmp_path / "a.toml").exists()
+
+
+def test_named_crossings_of_a_configuration_with_its_own_kind(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "ilv.toml"
+    assert crossings.main([str(out), "clkgen", "--config", "signoff/sampler_ilv.toml", "--named"]) == 0
+    copy = tomllib.loads(out.read_text())
+    config = tomllib.loads((ROOT / "signoff" / "sampler_ilv.toml").read_text())
+    assert copy["kind"] == "models" and copy["models"] == config["models"]
+    assert [b["name"] for b in copy["bench"]] == ["clkgen"]
+    assert "spec" not in copy and "fault" not in copy
+    assert [c["name"] for c in copy["corner"]] == ["ff_hot_low", "ss_cold_rclow", "ff_cold_rchigh"]

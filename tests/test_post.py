@@ -55,6 +55,18 @@ def assert_fails(bench, folder, capsys, monkeypatch, match):
     assert match in captured.err + captured.out
 
 
+def assert_garbled_fails(bench, path, columns, line, capsys, monkeypatch):
+    """The record with two columns swapped in its header fails, and so does one with a garbled number."""
+    text = path.read_text()
+    path.write_text(text.replace(" ".join(columns), " ".join(reversed(columns)), 1))
+    assert_fails(bench, path.parent, capsys, monkeypatch, "header")
+    lines = text.splitlines()
+    lines[line] = lines[line].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(bench, path.parent, capsys, monkeypatch, f"{path.name}:{line + 1}")
+    return lines
+
+
 # sampler records: clk high in track, low in hold; the output is reset in
 # track and settles towards its held value in hold
 
@@ -713,14 +725,7 @@ def test_switch_failures(tmp_path, capsys, monkeypatch):
     assert_fails("switch", tmp_path, capsys, monkeypatch, "must fall after ph1e")
 
     path = switch_record(tmp_path, -70.0)
-    text = path.read_text()
-    path.write_text(text.replace("v(botp) v(botn)", "v(botn) v(botp)", 1))
-    assert_fails("switch", tmp_path, capsys, monkeypatch, "header")
-
-    lines = text.splitlines()
-    lines[20000] = lines[20000].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    assert_fails("switch", tmp_path, capsys, monkeypatch, "switch.txt:20001")
+    lines = assert_garbled_fails("switch", path, ["v(botp)", "v(botn)"], 20000, capsys, monkeypatch)
 
     lines[20000] = lines[20001].rsplit(" ", 1)[0]
     path.write_text("\n".join(lines) + "\n")

@@ -57,7 +57,8 @@ def test_subcircuits_ports_elements_and_top_lines():
 
 @pytest.mark.parametrize("text,message", [
     (".subckt a x\n.subckt b y\n.ends\n.ends\n", "inside another"),
-    (".subckt a x\n.ends\n.subckt a y\n.ends\n", "defined twice"),
+    (".subckt a x\n.ends\n.subckt a y\n.ends\n", "defined twice, differently"),
+    (".subckt a x\nr1 x 0 1k\n.ends\n.subckt a x\nr1 x 0 2k\n.ends\n", "defined twice, differently"),
     (".ends\n", "without .subckt"),
     (".subckt a x\nxm1 x x x x sky130_fd_pr__nfet_01v8\n", "not closed"),
     (".subckt a x\n.param w=1\n.ends\n", "cannot read"),
@@ -67,6 +68,13 @@ def test_subcircuits_ports_elements_and_top_lines():
 def test_subcircuits_refuse(text, message):
     with pytest.raises(StressError, match=message):
         stress.subcircuits(text, "case")
+
+
+def test_subcircuits_same_definition_twice():
+    text = ".subckt a x\nr1 x 0 1k\n.ends\n.subckt a x\nr1 x 0 1k\n.ends a\nxa n a\n"
+    cells, top = stress.subcircuits(text, "case")
+    assert cells == {"a": {"ports": ["x"], "elements": [["r1", "x", "0", "1k"]]}}
+    assert top == [["xa", "n", "a"]]
 
 
 @pytest.mark.parametrize("lines", [[], [["xa", "a", "top"], ["xb", "b", "top"]]])
@@ -119,7 +127,7 @@ def test_flatten_top_instance_checked():
 
 
 def test_project_sampler_reads_and_flattens():
-    names = ["bootstrap_switch", "sampling_network", "ota", "bias", "cmfb", "ota_core", "clock_gen", "sampler"]
+    names = ["bootstrap_switch", "sampling_network", "ota", "bias", "cmfb", "ota_core", "clock_phases", "clock_gen", "sampler"]
     text = "\n".join((ROOT / "circuits" / f"{n}.spice").read_text() for n in names)
     cells, top = stress.subcircuits(text + "\nxdut inp inn outp outn clk iref vdd 0 sampler\n", "sampler")
     devices, loads = stress.flatten(cells, stress.bench_instance(top))
