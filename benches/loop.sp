@@ -11,7 +11,7 @@ ciref iref 0 1p
 * clock held low, hold phase
 vclk clks 0 0
 rclk clks clk 500
-xclk clk vdd 0 nc_cha ph1 ph1_b ph1e ph1e_b ph2 ph2_b nc_bph1 nc_bph1_b nc_bph1e nc_bph1e_b nc_bph2 nc_bph2_b vdd 0 clock_gen
+xclk clk vdd 0 ph1 ph1_b ph1e ph1e_b ph2 ph2_b vdd 0 clock_chan
 
 vinp inps 0 0.9
 vinn inns 0 0.9

@@ -1,35 +1,11 @@
-.include clock_phases.spice
+.include clock_chan.spice
 
 .subckt clock_gen clk run mode cha ph1 ph1_b ph1e ph1e_b ph2 ph2_b bph1 bph1_b bph1e bph1e_b bph2 bph2_b vdd vss
 
-* channel a's clk_b: !(mq & (clk | qb)); mode low gives !clk, the one-channel input inverter.
-* the clk devices are narrow and the static selects wide, for the inverter's drive with less
-* of clk's edge on clk_b; the select pfet at vdd keeps pa charged for the falling edge
-xsap1 ca_b clk pa vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsap2 pa qb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* holds ca_b against clk's kicks through the hold; mq falls only after the sampling edge
-xsap3 ca_b mq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsan1 ca_b clk na vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xsan2 ca_b qb na vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xsan3 na mq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* channel b's clk_b: !(mqb & (clk | q)), matched to channel a's
-xsbp1 cb_b clk pb vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsbp2 pb q vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsbp3 cb_b mqb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsbn1 cb_b clk nb vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xsbn2 cb_b q nb vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xsbn3 nb mqb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* stack nodes left floating by the selects; the clk pfet's channel charge and the selects'
-* edges kicked them 0.2 V past a rail
-xcpa vss pa vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcpb vss pb vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcna vdd na vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcnb vdd nb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-xpha ca_b ph1 ph1_b ph1e ph1e_b ph2 ph2_b vdd vss clock_phases
-xphb cb_b bph1 bph1_b bph1e bph1e_b bph2 bph2_b vdd vss clock_phases
+* the two channels, matched: each clk_b falls from the master's falling edge through its
+* own select gate; mode low sets mq high and qb low, and channel a runs alone from a 10 MHz clk
+xcha clk mq qb ph1 ph1_b ph1e ph1e_b ph2 ph2_b vdd vss clock_chan
+xchb clk mqb q bph1 bph1_b bph1e bph1e_b bph2 bph2_b vdd vss clock_chan
 
 * divider clock, held in one-channel mode; four gates behind clk, so that mq and q move only
 * after both select gates have passed the master's falling edge
@@ -125,8 +101,6 @@ xchp cha mq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 
 * wire loads
 cwire_clk clk vss 4f
-cwire_ca_b ca_b vss 2f
-cwire_cb_b cb_b vss 2f
 cwire_k1 k1 vss 1f
 cwire_ck ck vss 2f
 cwire_ckb ckb vss 2f

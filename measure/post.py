@@ -32,6 +32,10 @@ CLKGEN_SAMPLES = 6
 # a top-plate switch is off once its enable is below 10 % of vdd, an input switch
 # starts to conduct once its enable is above it
 CLKGEN_EDGE = 0.1
+CLKGEN_ONE_COLUMNS = ["clk", "ph1e", "bph1e", "bph1", "bph2", "cha"]
+# channel a's ph1e falls about 0.3 ns after clk in the sampler
+CLKGEN_ONE_LEAD = 2e-9
+CLKGEN_ONE_SETTLE = 10e-9
 
 
 def run_dir():
@@ -348,6 +352,33 @@ def clkgen(folder, vdd):
                    "order_margin_ns": min(margins.values()) * 1e9, "first_b": first, "cha_errors": sum(cha)}
 
 
+def clkgen_one(folder, vdd):
+    """clock_gen with mode low: one fall of ph1e within CLKGEN_ONE_LEAD after each fall of clk
+    and no other, while channel b holds (bph1e and bph1 low, bph2 high) and cha stays low.
+
+    one_errors counts the falls of clk with no such ph1e fall, the other falls of ph1e,
+    and each of the four held lines that leaves its level after CLKGEN_ONE_SETTLE.
+    """
+    t, v = _record(folder, "clkgen_one.txt", CLKGEN_ONE_COLUMNS)
+    falls = hold_edges(t, v["clk"], vdd / 2)
+    above = v["ph1e"] >= vdd / 2
+    edges = hold_edges(t, v["ph1e"], vdd / 2) if np.any(above) and not np.all(above) else np.empty(0)
+    lead = edges[None, :] - falls[:, None]
+    hit = (lead > 0) & (lead < CLKGEN_ONE_LEAD)
+    missed = int(np.sum(~np.any(hit, axis=1)))
+    stray = int(np.sum(~np.any(hit, axis=0)))
+    late = t > CLKGEN_ONE_SETTLE
+    moved = [name for name, high in (("bph1e", False), ("bph1", False), ("bph2", True), ("cha", False))
+             if np.any((v[name][late] >= vdd / 2) != high)]
+    delays = lead[hit]
+    lines = [f"{falls.size} falls of clk, {edges.size} of ph1e; {missed} missed, {stray} stray",
+             "held lines that moved: " + (", ".join(moved) if moved else "none")]
+    figures = {"one_errors": missed + stray + len(moved)}
+    if delays.size:
+        figures["ph1e_delay_ns"] = float(np.max(delays)) * 1e9
+    return lines, figures
+
+
 def loop(folder, vdd):
     """Phase margin of the differential hold loop, from Middlebrook's two injections.
 
@@ -394,7 +425,7 @@ def loop(folder, vdd):
 
 BENCHES = {"function": function, "settle": settle, "offset": offset, "startup": startup,
            "cmfb": cmfb, "ota": ota, "gain": gain, "sfdr": sfdr, "switch": switch, "loop": loop,
-           "clkgen": clkgen}
+           "clkgen": clkgen, "clkgen_one": clkgen_one}
 
 
 def main(argv=None):

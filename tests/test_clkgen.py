@@ -170,3 +170,52 @@ def test_clkgen_deck_writes_what_the_post_reads():
     written = [line.split()[1:] for line in deck if line.startswith("wrdata ")]
     assert len(written) == 1 and written[0][0] == "clkgen.txt"
     assert written[0][1:] == [f"v({c})" for c in COLUMNS]
+
+
+ONE_COLUMNS = ["clk", "ph1e", "bph1e", "bph1", "bph2", "cha"]
+
+
+def clkgen_one_record(folder, delay=0.3e-9, drop=None, extra=None, moved=()):
+    """10 MHz clk high first; ph1e falls delay after each clk fall and rises 1 ns after each
+    clk rise; drop leaves out one fall, extra adds a 5 ns pulse of ph1e at that time."""
+    t = np.arange(0.0, 520e-9, STEP)
+    falls = 50e-9 + np.arange(5) * 100e-9
+    clk = edges(t, falls[:-1] + 50e-9, falls, start_high=True)
+    ph1e_falls = [f + delay for k, f in enumerate(falls) if k != drop]
+    ph1e_rises = [f + 51e-9 for k, f in enumerate(falls) if k != drop and f + 51e-9 < t[-1]]
+    if drop is not None and drop + 1 < len(falls):
+        ph1e_rises = [r for r in ph1e_rises if abs(r - (falls[drop] + 51e-9)) > 1e-9]
+    if extra is not None:
+        ph1e_rises.append(extra)
+        ph1e_falls.append(extra + 5e-9)
+    ph1e = edges(t, ph1e_rises, ph1e_falls, start_high=True)
+    low, high = np.zeros_like(t), np.full_like(t, VDD)
+    held = {"bph1e": low, "bph1": low, "bph2": high, "cha": low}
+    for name in moved:
+        held[name] = np.where((t > 200e-9) & (t < 210e-9), VDD - held[name], held[name])
+    vectors = {"v(clk)": clk, "v(ph1e)": ph1e}
+    vectors.update({f"v({k})": held[k] for k in ONE_COLUMNS[2:]})
+    return wrdata(folder / "clkgen_one.txt", "time", t, vectors)
+
+
+def test_clkgen_one_known_record(tmp_path, capsys, monkeypatch):
+    clkgen_one_record(tmp_path)
+    rc, figures, captured = run("clkgen_one", tmp_path, capsys, monkeypatch)
+    assert rc == 0, captured.err
+    assert figures == {"one_errors": 0, "ph1e_delay_ns": pytest.approx(0.3, abs=0.01)}
+    assert "5 falls of clk, 5 of ph1e; 0 missed, 0 stray" in captured.out
+
+
+@pytest.mark.parametrize("kwargs,errors", [({"drop": 2}, 1), ({"extra": 70e-9}, 1), ({"delay": 3e-9}, 10),
+                                           ({"moved": ["bph2"]}, 1), ({"moved": ["cha", "bph1e"]}, 2)])
+def test_clkgen_one_errors(tmp_path, capsys, monkeypatch, kwargs, errors):
+    clkgen_one_record(tmp_path, **kwargs)
+    rc, figures, _ = run("clkgen_one", tmp_path, capsys, monkeypatch)
+    assert rc == 0
+    assert figures["one_errors"] == errors
+
+
+def test_clkgen_one_failures(tmp_path, capsys, monkeypatch):
+    assert_fails("clkgen_one", tmp_path, capsys, monkeypatch, "cannot read")
+    assert_garbled_fails("clkgen_one", clkgen_one_record(tmp_path), ["v(bph1)", "v(bph2)"], 5000, capsys,
+                         monkeypatch)

@@ -127,7 +127,7 @@ def test_flatten_top_instance_checked():
 
 
 def test_project_sampler_reads_and_flattens():
-    names = ["bootstrap_switch", "sampling_network", "ota", "bias", "cmfb", "ota_core", "clock_phases", "clock_gen", "sampler"]
+    names = ["bootstrap_switch", "sampling_network", "ota", "bias", "cmfb", "ota_core", "clock_phases", "clock_chan", "sampler"]
     text = "\n".join((ROOT / "circuits" / f"{n}.spice").read_text() for n in names)
     cells, top = stress.subcircuits(text + "\nxdut inp inn outp outn clk iref vdd 0 sampler\n", "sampler")
     devices, loads = stress.flatten(cells, stress.bench_instance(top))

@@ -2,7 +2,7 @@ model block: sampled charge with the real switches and phases and an ideal OTA
 
 .include ../../circuits/bootstrap_switch.spice
 .include ../../circuits/sampling_network.spice
-.include ../../circuits/clock_gen.spice
+.include ../../circuits/clock_chan.spice
 
 vdd vdd 0 {vdd}
 * the bias block's ratios, vcm_in = vdd/6 and vocm = vdd/2
@@ -11,7 +11,7 @@ vocm vocm 0 {vdd/2}
 
 vclk clks 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
 rclk clks clk 500
-xclk clk vdd 0 nc_cha ph1 ph1_b ph1e ph1e_b ph2 ph2_b nc_bph1 nc_bph1_b nc_bph1e nc_bph1e_b nc_bph2 nc_bph2_b vdd 0 clock_gen
+xclk clk vdd 0 ph1 ph1_b ph1e ph1e_b ph2 ph2_b vdd 0 clock_chan
 
 * eight warm-up cycles for the boost capacitors, the last at -0.6 V, then 13 levels alternating in
 * sign from the ends inwards as in the sfdr record, each set in the hold before its sample, and a
