@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan, and the plan was fixed before the first circuit. A second reading of the plan later found two faults in the benches, a review of its layout section found two more (14 and 15), a review of its model section three (16 to 18), a review of the work after sign-off four on the margin (19 to 22), and reviews of the work orders and of the margin landing eight on CI's cost, device voltages and mismatch (23 to 30) and three on the drawn signal path (31 to 33). The table keeps every finding with the test or run that covers it now.
+The plan was reviewed before design work by readers who had only the specification and the plan, and the plan was fixed before the first circuit. A second reading of the plan later found two faults in the benches, a review of its layout section found two more (14 and 15), a review of its model section three (16 to 18), a review of the work after sign-off four on the margin (19 to 22), and reviews of the work orders and of the margin landing eight on CI's cost, device voltages and mismatch (23 to 30) three on the drawn signal path (31 to 33), and four on the second channel's clock and start (34 to 37). The table keeps every finding with the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -176,4 +176,24 @@ The plan was reviewed before design work by readers who had only the specificati
      - No order ran the new blocks at the crossings of the specification's ranges before the corners close.
      - moderate
      - The switch bench and the network's function bench ran once on the drawn cells at the three crossings of ``doc/crossings.md``, outside CI, and their figures are there.
+     - ``doc/crossings.md``
+   * - 34
+     - A divide-by-two powers up in either state, so on half of the power-ups channel B would take channel A's edges, the converter would read a tracking channel and its offset calibration would land on the wrong channel. ngspice picks the state from .op, which may sit at a latch's metastable point.
+     - serious
+     - ``clock_gen`` has a ``run`` input: held low, it sets the divider at once to the state before channel A's sample, with channel A tracking and channel B holding; its release passes a latch that is open only while ``clk`` is low, so it takes effect at the next rising edge, and the first falling edge after it is channel A's. A ``cha`` output is high while channel A holds. The generator's bench releases ``run`` as ``clk`` falls, the hardest instant, and prints the first sampling channel. The fault ``run_latch_phase`` opens that latch in the high phase and is caught by the skew row at every corner. Channel B's start-up, hold-loop and common-mode rows belong to the two-channel sampler, which is not built yet.
+     - rows first_channel, cha and skew of ``signoff/sampler_ilv.toml``, fault ``run_latch_phase``
+   * - 35
+     - The plan's skew example put the image of a 9.5 MHz input at 9.5 MHz; a skew image lies at fs/2 - fin, 0.5 MHz for that input.
+     - minor
+     - Restated in the plan, with the skew that the 60 dB row allows, about 33 ps at 9.69 MHz. Each channel's early phase falls from the master's falling edge through one of two matched select gates, so the interval between the two sampling instants does not depend on the clock's duty cycle; the bench runs a 40 % duty cycle.
+     - row skew of ``signoff/sampler_ilv.toml``, fault ``early_phase_from_divider``
+   * - 36
+     - The two-channel start-up row named no time origin, no release of ``run`` and no late ``iref``.
+     - moderate
+     - The row is written for the two-channel sampler: time from the end of a 1 us ramp, ``run`` released 200 ns after it, ``iref`` on time and 500 ns late as in the locked row. The two-channel sampler is not built yet, so the row is not yet written.
+     - start-up row of the two-channel sampler (not yet built)
+   * - 37
+     - No order ran the new blocks at the crossings of the specification's ranges, though a divider is the block most likely to fail there.
+     - moderate
+     - The generator's bench ran once at the three crossings of ``doc/crossings.md``, outside CI, and its figures are there.
      - ``doc/crossings.md``

@@ -37,3 +37,17 @@ With `bootstrap_switch` and `sampling_network` drawn, the switch bench and the n
 
 At ff_hot_low the function bench reads an offset of -0.036 mV and a gain error of -0.099 %, the largest of the three; the gain error is the finite loop gain, lowest there.
 
+
+## Two-channel clock generator
+
+The generator's two benches of `signoff/sampler_ilv.toml`, `clkgen` in two-channel mode and `clkgen_one` with `mode` low, ran once at the three crossings, outside CI, through a copy written by `python3 benches/crossings.py build/crossings/ilv.toml clkgen,clkgen_one --config signoff/sampler_ilv.toml --named` and run with `signoff sim`, on the schematic of `clock_gen`. Every row holds.
+
+| bench (row) | limit | ff_hot_low | ss_cold_rclow | ff_cold_rchigh |
+|---|---|---|---|---|
+| clkgen, skew (ps) | at most 33 | 0.04 | 0.02 | 0.06 |
+| clkgen, phase_order (ns) | at least 0.5 | 1.75 | 2.62 | 1.24 |
+| clkgen, first_channel | at most 0 | 0 | 0 | 0 |
+| clkgen, cha | at most 0 | 0 | 0 | 0 |
+| clkgen_one, one_channel | at most 0 | 0 | 0 | 0 |
+
+The generator holds no resistor or MIM capacitor, so ss_cold_rclow and ff_cold_rchigh read as ss_cold and ff_cold do. Fast process at the low supply and 100 C, the one new condition, leaves about the phase-order margin of tt.

@@ -1,10 +1,11 @@
 # Layout
 
-Three cells are drawn: `ota_core`, `bootstrap_switch` and `sampling_network`. Each has its own short gdstk script in `layout/`, and the three share `layout/primitives.py`, which holds the kit's layer numbers and rule values and the primitives that they draw with: a MOS finger row in a tap ring, a tap ring, a cap_mim_m3_1 plate, a straight wire, vias and a port label. There is no router, no copied kit cell and no schematic writer. `make layout` writes the three GDS files and `make extract` writes Magic's netlist of each through its own configuration, with each device's fingers merged for the sampler benches (`layout/merge_fingers.py`). The clock generator is not drawn yet.
+Four cells are drawn: `ota_core`, `ota_cmfb`, `bootstrap_switch` and `sampling_network`. `ota_core` and `ota_cmfb` come from one gdstk script and the others each from their own, in `layout/`, and the scripts share `layout/primitives.py`, which holds the kit's layer numbers and rule values and the primitives that they draw with: a MOS finger row in a tap ring, a tap ring, a cap_mim_m3_1 plate, a straight wire, vias and a port label. There is no router, no copied kit cell and no schematic writer. `make layout` writes the four GDS files and `make extract` writes Magic's netlist of each through its own configuration, with each device's fingers merged for the sampler benches (`layout/merge_fingers.py`). The clock generator is not drawn yet.
 
 | cell | size (um) | area (um^2) | extracted wiring (fF) | configuration |
 |---|---|---|---|---|
 | `ota_core` | 118.3 by 315.7 | 37,355 | 2,881 | `signoff/ota_core.toml` |
+| `ota_cmfb` | 102.7 by 246.9 | 25,359 | 1,952 | `signoff/ota_cmfb.toml` |
 | `bootstrap_switch` | 38.8 by 41.0 | 1,594 | 209.5 | `signoff/bootstrap_switch.toml` |
 | `sampling_network` | 100.0 by 80.2 | 8,024 | 309.3 | `signoff/sampling_network.toml` |
 
@@ -70,6 +71,14 @@ Each dummy has gate, source and drain on its strip's source net, so the match dr
 ### Checks and wiring
 
 `signoff run signoff/ota_core.toml` runs the kit's KLayout deck, Magic's full rules, the netgen match and the extraction on `build/gds/ota_core.gds`, and the gain bench on the extracted core. Its planted fault, `tests/faults/pair_drain_swapped.patch`, wires one drain column of `xmp1` to `fn`, and lvs refuses it. Design failures met while drawing are in `doc/notes/layout_drc.md`, `doc/notes/layout_lvs.md`, `doc/notes/summing_node_coupling.md` and `doc/notes/summing_node_shield.md`.
+
+## ota_cmfb
+
+`layout/ota_core.py` draws `ota_cmfb` when its output file is named so. It leaves out the rows bias_n1, bias_n2, bias_p1 and bias_p2, the tail diode `xmtd` that stood between the two halves of `xmt` in the tail row, the trunks of the bias's own nets (`iref`, `vcm_in`, `xn`, `yp`, `yv`, `yq`), the resistor string and the decoupling capacitors of `vocm`, `vbn` and `vcm_in`. Every other row, trunk, capacitor and shield is drawn as in `ota_core`, so the OTA's and the CMFB's matching and the summing-node shield are the same; the two halves of `xmt` stand 2.45 um nearer the axis, still symmetric, and the cell's port edge stands 2 um past its widest capacitors, the sense capacitors, so its summing-node shield lines are shorter. The bias lines are ports on met4 at the cell's left edge, as in the core.
+
+In Magic's netlist of `make extract` each summing node carries 21.5 fF of wiring (22.7 fF in `ota_core`), 5.9 fF of it to vss, 8.3 fF to `tail`, 4.5 fF to its own fold node, 0.46 to 0.49 fF to the other fold node and 1.68 fF to the other summing node; it couples 0.014 fF to its own output and none to the other. lvs and pex pass in `signoff run signoff/ota_cmfb.toml`.
+
+![layout](ota_cmfb_layout.png)
 
 ## bootstrap_switch
 

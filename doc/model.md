@@ -18,12 +18,12 @@ Ron(v), inj(v) and vsum(vout) are least-squares polynomials through the measured
 
 ## Block runs
 
-`python3 -m model.bench model` is the command bench `model` of `signoff/sampler.toml`. It lists the cells `bootstrap_switch`, `sampling_network`, `ota_core` and `clock_gen`, and runs each deck below through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` at the corner, so that `ota_core`, `bootstrap_switch` and `sampling_network` are their extracted layouts and `clock_gen` its schematic. Each deck is a plain ngspice deck in `model/decks/` or `benches/`, whose circuit includes the bench replaces with the corner's header and cells.
+`python3 -m model.bench model` is the command bench `model` of `signoff/sampler.toml`. It lists the cells `bootstrap_switch`, `sampling_network`, `ota_core` and `clock_chan` (the clock generator's channel A), and runs each deck below through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` at the corner, so that `ota_core`, `bootstrap_switch` and `sampling_network` are their extracted layouts and `clock_chan` its schematic. Each deck is a plain ngspice deck in `model/decks/` or `benches/`, whose circuit includes the bench replaces with the corner's header and cells.
 
 | run | deck | what the model takes from it |
 |---|---|---|
 | switch | `model/decks/switch.sp`: `bootstrap_switch` alone, clocked, 10 mV across it at 15 levels from 0.55 to 1.25 V after three warm-up cycles | Ron at each level, 45 ns into the on phase |
-| network | `model/decks/network.sp`: the four bootstrapped switches, `sampling_network` and `clock_gen` with an ideal OTA (gain 1e7), 13 levels from -0.6 to +0.6 V alternating in sign, a ramp through the last hold edge and a 20 mV common-mode step in track | inj(v) as held minus input, the sampling instant from the ramp, C from the charge of the step |
+| network | `model/decks/network.sp`: the four bootstrapped switches, `sampling_network` and `clock_chan` with an ideal OTA (gain 1e7), 13 levels from -0.6 to +0.6 V alternating in sign, a ramp through the last hold edge and a 20 mV common-mode step in track | inj(v) as held minus input, the sampling instant from the ramp, C from the charge of the step |
 | hold | `model/decks/hold.sp`: the whole sampler, 13 levels alternating in sign, each hold stretched to 250 ns | vout and vsum 240 ns after each edge, SR and tau fitted to the reads at 40 ns, the delay to `ph2` |
 | noise | `benches/noise.sp` | beta and the total noise |
 | record | `benches/sfdr.sp` at reltol 1e-6: 64 samples at bin 31, 1.1 V peak-to-peak differential | the transistors' held samples, 40 ns after each edge |
