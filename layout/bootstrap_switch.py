@@ -1,7 +1,7 @@
 import sys
 
-from primitives import (ISLAND_GAP, SD, TAP_W, TRUNK_W, Island, Row, begin, box, column, label, mim, save,
-                        stack, via1, via2, via3)
+from primitives import (ISLAND_GAP, SD, TAP_W, Island, Row, Trunks, begin, box, column, label, mim, save,
+                        via1, via2)
 
 
 class Strip(Island):
@@ -44,7 +44,7 @@ def heads(r):
 
 
 ROWS = []
-TRUNKS = {}
+TRUNKS = Trunks()
 M4 = []      # (x0, y0, x1, y1, net)
 CAPM = []    # (x0, y0, x1, y1, top, bot)
 
@@ -67,33 +67,11 @@ def line(net, x0, x1, y, w=0.5):
     m4(net, min(x0, x1) - 0.25, y - w / 2, max(x0, x1) + 0.25, y + w / 2)
 
 
-def trunk(net, x, rows):
-    for r in rows:
-        for y, kind in r.landings(net, x):
-            stack(x, y, kind, "m3")
-            TRUNKS.setdefault((net, x), []).append(y)
-
-
-def land(net, x, y):
-    """via3 from a met4 line onto a met3 trunk"""
-    via3(x, y)
-    TRUNKS.setdefault((net, x), []).append(y)
-
-
-def reach(net, x, y):
-    TRUNKS.setdefault((net, x), []).append(y)
-
-
-def draw_trunks():
-    for (net, x), ys in TRUNKS.items():
-        if len(ys) < 2:
-            raise SystemExit(f"trunk {net} at {x} joins nothing")
-        y0, y1 = min(ys) - 0.25, max(ys) + 0.25
-        for c in CAPM:
-            if net not in c[4:] and x + 0.25 > c[0] - 1.34 and x - 0.25 < c[2] + 1.34 \
-                    and y1 > c[1] - 1.34 and y0 < c[3] + 1.34:
-                raise SystemExit(f"trunk {net} at {x} passes within 1.34 um of a mim")
-        box("m3", x - TRUNK_W / 2, y0, x + TRUNK_W / 2, y1)
+def clear_of_mims(net, x, y0, y1):
+    for c in CAPM:
+        if net not in c[4:] and x + 0.25 > c[0] - 1.34 and x - 0.25 < c[2] + 1.34 \
+                and y1 > c[1] - 1.34 and y0 < c[3] + 1.34:
+            raise SystemExit(f"trunk {net} at {x} passes within 1.34 um of a mim")
 
 
 def cap(top, bot, w, l, x0, y0):
@@ -185,28 +163,28 @@ def main():
     for k, net in enumerate(["pa", "vss", "pb", "vdd", "en", "en_b"]):
         xs[net] = xp - 2.5 + k
     for net, x in xs.items():
-        trunk(net, x, [ra, rb, rx, rp])
+        TRUNKS.rows(net, x, [ra, rb, rx, rp])
     # driver row's n bus to the n trunk over the boost row
     rp.reach[("bot", "n")].append(xs["n"])
     via2(xs["n"], rp.bus["n"])
-    reach("n", xs["n"], rp.bus["n"])
+    TRUNKS.tap("n", xs["n"], rp.bus["n"])
     xt = {"a": xd - 2.0, "b": xd - 1.0, "top": xd, "vdd": xd + 1.0, "vss": xd + 2.0}
     for net, x in xt.items():
-        trunk(net, x, [rc])
+        TRUNKS.rows(net, x, [rc])
 
     def tie(net, x, x0, x1, y):
         """met4 line from a trunk at x into a plate or strip that spans x0..x1"""
         end = x0 + 0.5 if abs(x - x0) < abs(x - x1) else x1 - 0.5
         line(net, x, end, y)
-        land(net, x, y)
+        TRUNKS.via(net, x, y)
 
     tie("top", xs["top"], xr + 0.2, xr + 20.2, cb_t1 - 1.0)
     # doubler to the left column
     for k, net in enumerate(("top", "vdd", "vss")):
         yy = rc.y0 + 1.5 + 0.8 * k
         line(net, xs[net], xt[net], yy)
-        land(net, xs[net], yy)
-        land(net, xt[net], yy)
+        TRUNKS.via(net, xs[net], yy)
+        TRUNKS.via(net, xt[net], yy)
     tie("a", xt["a"], x1, x1 + 4.0, q1[1])
     tie("b", xt["b"], x1, x1 + 4.0, q2[0])
     tie("pa", xs["pa"], x1 - 0.2, x1 + 4.2, q1b)
@@ -219,9 +197,9 @@ def main():
     tie("vss", xs["vss"], left, left + 2.4, cnb)
 
     # ports: vin left and vout right on met2, the rest on met3 at the top edge
-    ytop = max(max(ys) for ys in TRUNKS.values()) + 1.0
+    ytop = max(max(ys) for ys in TRUNKS.ys.values()) + 1.0
     for net in ("en", "en_b", "vdd", "vss"):
-        reach(net, xs[net], ytop - 0.25)
+        TRUNKS.tap(net, xs[net], ytop - 0.25)
         label(net, "m3", xs[net], ytop - 0.25, 0.5, 0.5)
     xright = xr + 20.4
     ra.reach[("bot", "vin")].append(left + 0.3)
@@ -229,7 +207,7 @@ def main():
     label("vin", "m2", left + 0.2, ra.bus["vin"])
     label("vout", "m2", xright - 0.2, ra.bus["vout"])
 
-    draw_trunks()
+    TRUNKS.draw(clear_of_mims)
     for r in ROWS:
         r.draw_buses()
     save(out)

@@ -1,21 +1,13 @@
 import os
 import sys
 
-from primitives import (CT, MC_PITCH, TAP_W, TRUNK_W, Island, Row, begin, box, column, label, mim, ring, save,
+from primitives import (CT, MC_PITCH, TAP_W, TRUNK_W, Island, Row, Trunks, begin, box, column, label, mim, ring, save,
                         square, stack, via2, via3)
 
 
-def trunk(net, x, rows):
-    for r in rows:
-        for y, kind in r.landings(net, x):
-            stack(x, y, kind, "m3")
-            TRUNKS.setdefault((net, x), []).append(y)
-
-
 def draw_trunks(ports):
-    for (net, x), ys in TRUNKS.items():
-        if len(ys) < 2 and net not in ports:
-            raise SystemExit(f"trunk {net} at {x} joins nothing")
+    """each trunk in pieces around its hops"""
+    for net, x, ys in TRUNKS.spans(ports):
         y0 = min(ys) - 0.25
         for yh, dy in sorted(HOPS.get((net, x), [])):
             if any(abs(t - yh) < dy + 0.5 for t in ys):
@@ -37,7 +29,7 @@ def hop(net, x, y, shield):
         via3(x, yv)
 
 
-TRUNKS = {}
+TRUNKS = Trunks()
 HOPS = {}
 # nets of the bias alone, which ota_cmfb leaves out with the bias rows
 BIAS_NETS = ("iref", "vcm_in", "xn", "yp", "yv", "yq")
@@ -64,12 +56,6 @@ class M4:
                     box("m4", x0 - 0.25, yy - w / 2, x1 + 0.25, yy + w / 2)
                     return yy
         raise SystemExit(f"no met4 height free near {y} for {x0}..{x1}")
-
-
-def land(net, x, y):
-    """via3 from a met4 line onto a met3 trunk"""
-    via3(x, y)
-    TRUNKS.setdefault((net, x), []).append(y)
 
 
 def res_string(x0, y0, n, pitch=2.0, body=24.0):
@@ -175,7 +161,7 @@ def draw(name, out):
     trunks = {net: xs for net, xs in trunks.items() if core or net not in BIAS_NETS}
     for net, xs in trunks.items():
         for x in xs:
-            trunk(net, x, rows)
+            TRUNKS.rows(net, x, rows)
     m4 = M4()
     side = W / 2 + TAP_W + 3.0
     # 2 um past the widest cap, the core's decoupling or the sense caps
@@ -188,12 +174,12 @@ def draw(name, out):
         x = near(net, 1e3 if right else -1e3)
         edge = x_edge if right else -x_edge
         y = m4.line(yy, edge, x)
-        land(net, x, y)
+        TRUNKS.via(net, x, y)
         label(net, "m4", edge - 0.3 if right else edge + 0.3, y)
         return y
 
     # summing nodes leave first, between two vss lines 1.5 um clear of them, and 1 um kept clear outside
-    ys = TRUNKS[("sump", -1.0)]
+    ys = TRUNKS.ys[("sump", -1.0)]
     y_sum = round(sum(ys) / len(ys))
     for net, right in (("sump", False), ("sumn", True)):
         if port(net, right, y_sum) != y_sum:
@@ -201,7 +187,7 @@ def draw(name, out):
     for dy in (-2.0, 2.0):
         m4.line(y_sum + dy, -x_edge, x_edge, step=0.0)
         for x in trunks["vss"]:
-            land("vss", x, y_sum + dy)
+            TRUNKS.via("vss", x, y_sum + dy)
     m4.lines.append((y_sum, -x_edge, x_edge, 6.5))
     # output trunks stay clear of the pair rows and pass under the summing-node lines on met2
     for net in ("outp", "outn"):
@@ -222,7 +208,7 @@ def draw(name, out):
             y = m4.line(yy, x, edge, step=0.0 if fixed else 1.0)
             if abs(y - yy) > (0.0 if fixed else l / 2 - 0.6):
                 raise SystemExit(f"cap line {net} moved")
-            land(net, x, y)
+            TRUNKS.via(net, x, y)
         m4.lines.append((yb, x0 - 0.2, x0 + w + 0.2, 0.5))
         m4.lines.append((ymid, x0, x0 + w, l - 0.4))
         return y0 + l + 3.0
@@ -257,7 +243,7 @@ def draw(name, out):
             stack(x, yy, "m1", "m4")
             x1 = near(net, x)
             y = m4.line(yy, x, x1, step=0.0)
-            land(net, x1, y)
+            TRUNKS.via(net, x1, y)
 
     # the other ports on met4 at the cell's side edges, n side right and the rest left
     ports = ["sump", "sumn", "outp", "outn", "iref", "ph1", "ph1_b", "ph2", "ph2_b",
@@ -266,7 +252,7 @@ def draw(name, out):
     y_out = None
     for net in ports[2:]:
         right = net == "outn"
-        ys = TRUNKS.get((net, near(net, 1e3 if right else -1e3)), [])
+        ys = TRUNKS.ys.get((net, near(net, 1e3 if right else -1e3)), [])
         yy = round(sum(ys) / len(ys)) if ys else 0.0
         if net == "outn":
             yy = y_out

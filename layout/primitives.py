@@ -291,6 +291,43 @@ def wire(layer, x0, y0, x1, y1, w):
         box(layer, x0 - w / 2, y0 - w / 2, x0 + w / 2, y1 + w / 2)
 
 
+class Trunks:
+    """vertical met3 trunks: each net at each x runs from its lowest landing to its highest"""
+
+    def __init__(self):
+        self.ys = {}
+
+    def tap(self, net, x, y):
+        self.ys.setdefault((net, x), []).append(y)
+
+    def via(self, net, x, y):
+        """via3 from a met4 line onto the trunk"""
+        via3(x, y)
+        self.tap(net, x, y)
+
+    def rows(self, net, x, rows):
+        """a via stack up from each landing of net at x in the rows"""
+        for r in rows:
+            for y, kind in r.landings(net, x):
+                stack(x, y, kind, "m3")
+                self.tap(net, x, y)
+
+    def spans(self, ports=()):
+        """net, x and landings of each trunk; a trunk that joins nothing stops the script unless on a port"""
+        for (net, x), ys in self.ys.items():
+            if len(ys) < 2 and net not in ports:
+                raise SystemExit(f"trunk {net} at {x} joins nothing")
+            yield net, x, ys
+
+    def draw(self, check=None):
+        """every trunk whole; check(net, x, y0, y1) may stop the script first"""
+        for net, x, ys in self.spans():
+            y0, y1 = min(ys) - 0.25, max(ys) + 0.25
+            if check:
+                check(net, x, y0, y1)
+            box("m3", x - TRUNK_W / 2, y0, x + TRUNK_W / 2, y1)
+
+
 def save(out):
     """the cell that begin() made, alone in a GDS library at out"""
     lib = gdstk.Library(unit=1e-6, precision=1e-9)

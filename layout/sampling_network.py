@@ -1,6 +1,6 @@
 import sys
 
-from primitives import (BUS_PITCH, CT, ISLAND_GAP, SD, TAP_W, Island, Row, begin, box, label, save, stack,
+from primitives import (BUS_PITCH, CT, ISLAND_GAP, SD, TAP_W, Island, Row, Trunks, begin, box, label, save, stack,
                         via2, via3, wire)
 
 S = 11.0        # mim unit side
@@ -8,7 +8,7 @@ GAP = 2.0       # between unit columns, and between the active and the dummy row
 MID = 4.0       # between the two active rows: the summing-node buses
 X = 50.0        # cell edge
 W_SUM = 0.5     # summing-node port line
-TRUNKS = {}
+TRUNKS = Trunks()
 
 
 def col_x0(k):
@@ -34,29 +34,6 @@ def unit(x0, y0):
 
 def seg(layer, x0, y0, x1, y1, w):
     wire(layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), w)
-
-
-def tap(net, x, y):
-    TRUNKS.setdefault((net, x), []).append(y)
-
-
-def land(net, x, rows):
-    for r in rows:
-        for y, kind in r.landings(net, x):
-            stack(x, y, kind, "m3")
-            tap(net, x, y)
-
-
-def to_m4(net, x, y):
-    via3(x, y)
-    tap(net, x, y)
-
-
-def draw_trunks():
-    for (net, x), ys in TRUNKS.items():
-        if len(ys) < 2:
-            raise SystemExit(f"trunk {net} at {x} joins nothing")
-        box("m3", x - 0.25, min(ys) - 0.25, x + 0.25, max(ys) + 0.25)
 
 
 def gate_pads(row, xc):
@@ -206,23 +183,23 @@ def main():
     # trunks: switch rows to the summing-node lines, the vss lines and the port lines
     for sgn, sn in ((-1, "sump"), (1, "sumn")):
         x = sgn * (xs - 2.5)
-        land(sn, x, rows)
-        to_m4(sn, x, 0.0)
+        TRUNKS.rows(sn, x, rows)
+        TRUNKS.via(sn, x, 0.0)
         x = sgn * (xs + 2.5)
-        land("vss", x, rows)
+        TRUNKS.rows("vss", x, rows)
         for yy in (-2.0, 2.0, lines["vss"]):
-            to_m4("vss", x, yy)
+            TRUNKS.via("vss", x, yy)
         for net, dx in (("ph1e", 1.5), ("vcm_in", 0.5), ("ph1e_b", -0.5)):
             x = sgn * (xs + dx)
-            land(net, x, rows)
-            to_m4(net, x, lines[net])
+            TRUNKS.rows(net, x, rows)
+            TRUNKS.via(net, x, lines[net])
     for net, x in (("outp", -3.0), ("outn", 3.0)):
-        land(net, x, rows)
-        to_m4(net, x, lines["out"])
+        TRUNKS.rows(net, x, rows)
+        TRUNKS.via(net, x, lines["out"])
     for net, x in (("ph1", -1.0), ("vss", -2.0), ("ph1_b", 1.0), ("vdd", 2.0)):
-        land(net, x, rows)
-        to_m4(net, x, lines[net])
-    draw_trunks()
+        TRUNKS.rows(net, x, rows)
+        TRUNKS.via(net, x, lines[net])
+    TRUNKS.draw()
     for r in rows:
         r.draw_buses()
 
