@@ -12,8 +12,11 @@ class NotReady(Exception):
         self.error_pct = error_pct
 
 
-def hold_edges(t, clk, threshold, falling=True):
-    """Times where clk crosses threshold in one direction, linearly interpolated."""
+def hold_edges(t, clk, threshold, falling=True, missing_ok=False):
+    """Times where clk crosses threshold in one direction, linearly interpolated.
+
+    With none, an empty array where missing_ok, else an error.
+    """
     t = vector("t", t, 2)
     clk = vector("clk", clk, 2)
     same_length(t=t, clk=clk)
@@ -25,6 +28,8 @@ def hold_edges(t, clk, threshold, falling=True):
     else:
         idx = np.nonzero(~above[:-1] & above[1:])[0]
     if idx.size == 0:
+        if missing_ok:
+            return np.empty(0)
         kind = "falling" if falling else "rising"
         raise ValueError(f"no {kind} crossing of {threshold} V")
     v0, v1 = clk[idx], clk[idx + 1]

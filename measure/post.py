@@ -322,10 +322,7 @@ def clkgen(folder, vdd):
 
     def after(name, level, falling=True):
         """crossings after run; a channel that never crosses has none"""
-        above = v[name] >= level
-        if np.all(above) or not np.any(above):
-            return np.empty(0)
-        edges = hold_edges(t, v[name], level, falling)
+        edges = hold_edges(t, v[name], level, falling, missing_ok=True)
         return edges[edges > start]
 
     inst = {ch: after(ch, vdd / 2) for ch in ("ph1e", "bph1e")}
@@ -361,8 +358,7 @@ def clkgen_one(folder, vdd):
     """
     t, v = _record(folder, "clkgen_one.txt", CLKGEN_ONE_COLUMNS)
     falls = hold_edges(t, v["clk"], vdd / 2)
-    above = v["ph1e"] >= vdd / 2
-    edges = hold_edges(t, v["ph1e"], vdd / 2) if np.any(above) and not np.all(above) else np.empty(0)
+    edges = hold_edges(t, v["ph1e"], vdd / 2, missing_ok=True)
     lead = edges[None, :] - falls[:, None]
     hit = (lead > 0) & (lead < CLKGEN_ONE_LEAD)
     missed = int(np.sum(~np.any(hit, axis=1)))

@@ -151,6 +151,19 @@ def test_clkgen_cha_inverted(tmp_path, capsys, monkeypatch):
     assert figures["cha_errors"] == 9
 
 
+def test_clkgen_one_ph1e_only_rises(tmp_path, capsys, monkeypatch):
+    # a ph1e that rises once and never falls misses every clk fall
+    path = clkgen_one_record(tmp_path)
+    text = path.read_text().splitlines()
+    head, rows = text[0], [r.split() for r in text[1:]]
+    for r in rows:
+        r[2] = "0" if float(r[0]) < 10e-9 else str(VDD)
+    path.write_text("\n".join([head] + [" ".join(r) for r in rows]) + "\n")
+    rc, figures, captured = run("clkgen_one", tmp_path, capsys, monkeypatch)
+    assert rc == 0, captured.err
+    assert figures == {"one_errors": 5}
+
+
 def test_clkgen_channel_b_never_samples(tmp_path, capsys, monkeypatch):
     clkgen_record(tmp_path, b_silent=True, cycles=14)
     assert_fails("clkgen", tmp_path, capsys, monkeypatch, "neither channel's input enable rises after run")

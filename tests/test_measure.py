@@ -159,6 +159,18 @@ def test_hold_edges_threshold_off_centre():
     assert fall[0] == pytest.approx(50e-9 - 0.05e-9, abs=1e-15)
 
 
+def test_hold_edges_missing_ok():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    step = np.array([0.0, 0.0, 1.8, 1.8])
+    assert hold_edges(t, step, 0.9, missing_ok=True).size == 0
+    with pytest.raises(ValueError, match="no falling"):
+        hold_edges(t, step, 0.9)
+    assert hold_edges(t, step, 0.9, falling=False, missing_ok=True) == pytest.approx([1.5])
+    # missing_ok still refuses a garbled record
+    with pytest.raises(ValueError, match="length"):
+        hold_edges(t[:-1], step, 0.9, missing_ok=True)
+
+
 def test_hold_edges_errors():
     t, clk = clock()
     with pytest.raises(ValueError, match="no falling"):
