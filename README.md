@@ -49,15 +49,15 @@ The signal path is drawn and extracted: `ota_core` (the OTA, its bias and the CM
 | sampling_network: function (held error, three drawn cells, %) | at most 1 | 0.038 (0.038) | 0.043 (0.043) | 0.035 (0.035) | 0.043 (0.043) |
 | ota_core: ota_gain (core alone, bench servo, dB) | at least 60 | 67.4 (67.4) | 63.2 (63.2) | 66.9 (66.9) | 67.5 (67.5) |
 | ota_cmfb: ota_gain (cell alone, extracted, on the extracted core's bias, dB) | at least 60 | 67.4 | 63.2 | 66.8 | 67.7 |
-| sampler_ilv: skew (two-channel clock generator, \|interval - master period\|, ps) | at most 33 | 0.03 | 0.03 | 0.02 | 0.06 |
-| sampler_ilv: phase_order (top plate off to the other channel's input switch on, ns) | at least 0.5 | 1.73 | 2.60 | 2.62 | 1.24 |
-| sampler_ilv: first_channel, cha, one_channel (count of faults) | at most 0 | 0 | 0 | 0 | 0 |
+| sampler_ilv: skew (two-channel clock generator, schematic, \|interval - master period\|, ps) | at most 33 | 0.03 | 0.03 | 0.02 | 0.06 |
+| sampler_ilv: phase_order (schematic, top plate off to the other channel's input switch on, ns) | at least 0.5 | 1.73 | 2.60 | 2.62 | 1.24 |
+| sampler_ilv: first_channel, cha, one_channel (schematic, count of faults) | at most 0 | 0 | 0 | 0 | 0 |
 
 Every limit is met. The rows named after a configuration are its own: `signoff/bootstrap_switch.toml`, `signoff/sampling_network.toml`, `signoff/ota_core.toml` and `signoff/ota_cmfb.toml`, each of kind analog, and `signoff/sampler_ilv.toml`, of kind models. Every configuration ends `SIGNOFF PASS` but the network's, which ends `SIGNOFF OPEN`: its function row runs the sampler's function deck, which holds the clock generator, and signoff holds a row on a schematic cell open until that cell is drawn, so the row stands in `signoff/pending`.
 
 The rows after a semicolon are the project's own rows in `signoff/sampler.toml`, held by CI on the same runs as the specification's rows. The sampler's clock generator is now the two-channel generator's channel A (`clock_chan`): its select gate, with its selects tied, stands where the input inverter stood and delays `ph2` by 28 ps at ss_hot, which moved settle_30ns_mismatch from 0.075 to 0.076 %, the sfdr records by up to 0.3 dB and model_sfdr at ss_cold from 0.91 to 0.99 dB, and left the other rows within their last digit. `make stress`, run on this tree, reads 2.028 V at worst over every process with res and cap low and high (`doc/datasheet.md`, section Device voltages at 1.98 V). The OTA keeps the sizes of the margin work, with no bias ratio retuned: the input pair is 144/0.35 (50 um^2), the tail carries 250 uA with the output branches at 1.06 times the half tail, the folding sinks are at l = 1.8 um, and 0.5 pF of the hold load sits in the CMFB's sense capacitors (`doc/notes/hold_noise_sinks.md`). The summing-node lines are shielded in the core, in `ota_cmfb` and in the network (`doc/notes/summing_node_shield.md`).
 
-The second channel's parts are proved on their own. `ota_cmfb` is the core less its bias, drawn by the core's script, and its gain row runs it extracted on the bias lines of an extracted core. The two-channel clock generator (`signoff/sampler_ilv.toml`) divides a 20 MHz `clk` between two matched `clock_chan` cells: its bench holds it alone into capacitors for the sampler's loads, reads the two channels' sampling instants one master period apart within 0.06 ps without mismatch, and catches two planted faults of the divider and the select path (266 to 764 ps of skew). Over 30 fixed-seed mismatch samples (`make ilv-mismatch`) the skew's sigma is 3.2 to 8.8 ps, three to nine times the plan's 1 ps, and every sample stays within 33 ps (`doc/notes/clock_gen_skew_mismatch.md`). The switch, function and generator benches were run once at three crossings of the ranges beyond the sign-off corners, outside CI, and every row held (`doc/crossings.md`).
+The second channel's parts are proved on their own. `ota_cmfb` is the core less its bias, drawn by the core's script, and its gain row runs it extracted on the bias lines of an extracted core. The two-channel clock generator (`signoff/sampler_ilv.toml`) divides a 20 MHz `clk` between two matched `clock_chan` cells: its bench holds it alone into capacitors for the sampler's loads, reads the two channels' sampling instants one master period apart within 0.06 ps without mismatch, and catches two planted faults of the divider and the select path (266 to 764 ps of skew). Over 30 fixed-seed mismatch samples (`make ilv-mismatch`, run once on this tree, schematic) the skew's sigma is 3.2 to 8.8 ps, three to nine times the plan's 1 ps, and every sample stays within 33 ps (`doc/notes/clock_gen_skew_mismatch.md`). The switch, function and generator benches were run once at three crossings of the ranges beyond the sign-off corners, outside CI, and every row held (`doc/crossings.md`).
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis: it adds the .noise of the hold configuration, integrated from 1 kHz to 10 GHz, to the track-phase noise of the charge on the sampling capacitors referred to the output.
 
@@ -108,7 +108,7 @@ The cell `ota_core` also brings out its bias lines (`vbtail vbp vbpc vbnc vbn vc
 | `circuits/bias.spice` | wide-swing cascode current mirrors from `iref`, and `vocm` (vdd/2) and `vcm_in` (vdd/6) from a poly-resistor string |
 | `circuits/cmfb.spice` | switched-capacitor CMFB with low-threshold switches |
 | `circuits/ota_core.spice` | `ota`, `bias` and `cmfb`, the drawn cell |
-| `layout/primitives.py` | the kit's layers and rules and the drawing primitives: finger row, tap ring, MIM plate, straight wire, port label |
+| `layout/primitives.py` | the kit's layers and rules and the drawing primitives: finger row, tap ring, MIM plate, straight wire, met3 trunks, port label |
 | `layout/ota_core.py`, `layout/bootstrap_switch.py`, `layout/sampling_network.py` | the four drawn cells, shape by shape; `ota_core.py` draws `ota_cmfb` too |
 | `layout/merge_fingers.py` | Magic's netlist of a drawn cell with each device's fingers merged, which the sampler benches simulate |
 | `circuits/clock_gen.spice` | the two-channel clock generator: divide-by-two with `run` and `mode`, `cha`, and a `clock_chan` for each channel |

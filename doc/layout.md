@@ -1,6 +1,6 @@
 # Layout
 
-Four cells are drawn: `ota_core`, `ota_cmfb`, `bootstrap_switch` and `sampling_network`. `ota_core` and `ota_cmfb` come from one gdstk script and the others each from their own, in `layout/`, and the scripts share `layout/primitives.py`, which holds the kit's layer numbers and rule values and the primitives that they draw with: a MOS finger row in a tap ring, a tap ring, a cap_mim_m3_1 plate, a straight wire, vias and a port label. There is no router, no copied kit cell and no schematic writer. `make layout` writes the four GDS files and `make extract` writes Magic's netlist of each through its own configuration, with each device's fingers merged for the sampler benches (`layout/merge_fingers.py`). The clock generator is not drawn yet.
+Four cells are drawn: `ota_core`, `ota_cmfb`, `bootstrap_switch` and `sampling_network`. `ota_core` and `ota_cmfb` come from one gdstk script and the others each from their own, in `layout/`, and the scripts share `layout/primitives.py`, which holds the kit's layer numbers and rule values and the primitives that they draw with: a MOS finger row in a tap ring, a tap ring, a cap_mim_m3_1 plate, a straight wire, vias, met3 trunks and a port label. There is no router, no copied kit cell and no schematic writer. `make layout` writes the four GDS files and `make extract` writes Magic's netlist of each through its own configuration, with each device's fingers merged for the sampler benches (`layout/merge_fingers.py`). The clock generator is not drawn yet.
 
 | cell | size (um) | area (um^2) | extracted wiring (fF) | configuration |
 |---|---|---|---|---|
