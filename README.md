@@ -130,4 +130,4 @@ make sim     # the function bench at the typical corner: held levels and the wor
 make test    # pytest on the measurement code and the model, in a venv under build/
 ```
 
-`make layout` writes the four cells' GDS, `make extract` their merged netlists that the sampler benches simulate, `make plots` the datasheet's plots and the layout picture from their own runs, `make stress` the stress bench at 1.98 V over every process with res and cap low and high at 0 C and 100 C (a copy of the configuration with those corners, written by `benches/crossings.py`), `make mismatch` the fixed-seed mismatch runs of the spectrum, the held error and the offset, `make ilv-mismatch` the two-channel clock generator's skew and phase order over 30 fixed-seed mismatch samples at each corner, and `make check-switch` the model's switch step of the extracted switch at each corner. `make stress`, `make mismatch` and `make ilv-mismatch` run outside CI and take about 20, 80 and 60 CPU-minutes; `JOBS=4` runs four ngspice processes at once. `make signoff` runs the whole sign-off, and `.ci/run` is the CI job (tests, layout and extraction, `signoff run` on each configuration in `signoff/`, and the pending list). On a clean clone with an empty HOME on 8 cores, `.ci/run` of this tree took 1,069 s and 6,955 CPU-seconds (user plus sys), 267 yardsticks against the 26.0 CPU-seconds of `yardstick` on the same machine; the previous landing took 825 s and 5,414 CPU-seconds, 230 yardsticks against 23.5 CPU-seconds on another day. With the whole two-channel generator in the sampler, CI took 1,786 s and 12,073 CPU-seconds, 444 yardsticks against 27.2 (`doc/notes/clock_gen_ci_cost.md`).
+`make layout` writes the four cells' GDS, `make extract` their merged netlists that the sampler benches simulate, `make plots` the datasheet's plots and the layout picture from their own runs, `make stress` the stress bench at 1.98 V over every process with res and cap low and high at 0 C and 100 C (a copy of the configuration with those corners, written by `benches/crossings.py`), `make mismatch` the fixed-seed mismatch runs of the spectrum, the held error and the offset, `make ilv-mismatch` the two-channel clock generator's skew and phase order over 30 fixed-seed mismatch samples at each corner, and `make check-switch` the model's switch step of the extracted switch at each corner. `make stress`, `make mismatch` and `make ilv-mismatch` run outside CI and take about 20, 80 and 60 CPU-minutes; `JOBS=4` runs four ngspice processes at once. `make signoff` runs the whole sign-off, and `.ci/run` is the CI job (tests, layout and extraction, `signoff run` on each configuration in `signoff/`, and the pending list). On a clean clone with an empty HOME on 8 cores, `.ci/run` of this tree took 1,065 s and 6,933 CPU-seconds (user plus sys), 293 yardsticks against the 23.7 CPU-seconds of `yardstick` on the same machine (the same tree before two code-only tidy-ups took 1,069 s and 6,955 CPU-seconds, against a yardstick of 26.0 read after that run, so the yardstick moves by 10 % from one reading to the next); the previous landing took 825 s and 5,414 CPU-seconds, 230 yardsticks against 23.5 CPU-seconds on another day. With the whole two-channel generator in the sampler, CI took 1,786 s and 12,073 CPU-seconds, 444 yardsticks against 27.2 (`doc/notes/clock_gen_ci_cost.md`).
